@@ -1,0 +1,31 @@
+PYTHON ?= python3
+BUILD := build
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := ptat_gen ctat_gen mirror_bank ramp_switch ramp_cap comparator tap_select enable_latch
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists schematics check-schematics clean
+
+all: netlists
+
+# NETLISTS FROM THE SCHEMATICS
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@
+
+# SCHEMATICS FROM THEIR DESCRIPTIONS
+schematics:
+	for cell in $(CELLS); do $(PYTHON) xschem/$$cell.py || exit 1; done
+
+check-schematics:
+	@mkdir -p $(BUILD)/schematics
+	for cell in $(CELLS); do $(PYTHON) xschem/$$cell.py --out $(BUILD)/schematics || exit 1; \
+	  cmp xschem/$$cell.sch $(BUILD)/schematics/$$cell.sch || { echo "xschem/$$cell.sch is stale: run make schematics"; exit 1; }; done
+
+clean:
+	rm -rf $(BUILD)
+
+-include mk/*.mk

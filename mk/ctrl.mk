@@ -1,0 +1,44 @@
+CTRL_RTL := rtl/ladrem_ctrl.sv
+CTRL_TB := tb/ctrl_tb.sv
+CTRL_DIR := $(BUILD)/ctrl
+COSIM_DIR := $(BUILD)/cosim
+COSIM_SHIM := $(COSIM_DIR)/shim
+NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
+
+.PHONY: ctrl-test ctrl-test-verilator cosim
+
+# CONTROLLER TESTBENCH
+ctrl-test: $(CTRL_DIR)/ctrl_tb.vvp
+	vvp -n $< | tee $(CTRL_DIR)/ctrl_tb.log
+	@grep -q '^failures = 0$$' $(CTRL_DIR)/ctrl_tb.log
+
+$(CTRL_DIR)/ctrl_tb.vvp: $(CTRL_RTL) $(CTRL_TB)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $(CTRL_RTL) $(CTRL_TB)
+
+ctrl-test-verilator: $(CTRL_RTL) $(CTRL_TB)
+	@mkdir -p $(CTRL_DIR)
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module ctrl_tb \
+	  -Mdir $(CTRL_DIR)/verilator -o ctrl_tb $(CTRL_RTL) $(CTRL_TB) > $(CTRL_DIR)/verilator.log
+	$(CTRL_DIR)/verilator/ctrl_tb | tee $(CTRL_DIR)/ctrl_tb_verilator.log
+	@grep -q '^failures = 0$$' $(CTRL_DIR)/ctrl_tb_verilator.log
+
+# CO-SIMULATION LIBRARY
+# The stock verilator_shim.cpp tests output bits with (1 << i), an int, so
+# bits 31 and up of the 36-bit output vector come out wrong. A copy with a
+# 64-bit shift is placed first on the ngspice source path. vlnggen names the
+# library after the first argument ending in .v, hence the link.
+cosim: $(COSIM_DIR)/ladrem_cosim.so
+
+$(COSIM_DIR)/ladrem_cosim.so: rtl/ladrem_cosim.sv $(CTRL_RTL) mk/ctrl.mk
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_SHIM)/ngspice
+	cp $(NGSPICE_SCRIPTS)/src/verilator_main.cpp $(COSIM_SHIM)/
+	cp $(NGSPICE_SCRIPTS)/src/ngspice/*.h $(COSIM_SHIM)/ngspice/
+	sed -e 's/(1 << /(1ULL << /g' $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp > $(COSIM_SHIM)/verilator_shim.cpp
+	grep -q '(1ULL << i)' $(COSIM_SHIM)/verilator_shim.cpp
+	printf 'set sourcepath = ( %s $$sourcepath )\n' $(abspath $(COSIM_SHIM)) > $(COSIM_DIR)/.spiceinit
+	ln -s $(abspath rtl/ladrem_cosim.sv) $(COSIM_DIR)/ladrem_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module ladrem_cosim \
+	  ladrem_cosim.v $(abspath $(CTRL_RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }

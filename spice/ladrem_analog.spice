@@ -1,0 +1,10 @@
+* The whole analog macro: core, ramp capacitor, threshold tap, comparator and enable latch.
+.include ladrem_core.spice
+
+.subckt ladrem_analog VDDA VSSA SEN HALF CLR EN
+xcore VDDA VSSA EN ENB RST RAMP VPTAT VHALF IBCMP ladrem_core
+xcap RAMP VSSA ramp_cap
+xtap VDDA VSSA HALF VPTAT VHALF VTH tap_select
+xcmp VDDA VSSA EN ENB IBCMP VTH RAMP CMP comparator
+xlatch VDDA VSSA SEN CMP CLR EN ENB RST enable_latch
+.ends
