@@ -4,9 +4,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ptat_gen ctat_gen mirror_bank ramp_switch ramp_cap comparator tap_select enable_latch
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists schematics check-schematics clean
+SIGNOFF_CONFIG := signoff/ladrem.toml
 
-all: netlists
+.PHONY: all netlists schematics check-schematics python-test convert signoff test clean
+
+all: netlists cosim
 
 # NETLISTS FROM THE SCHEMATICS
 netlists: $(NETLISTS)
@@ -24,6 +26,22 @@ check-schematics:
 	@mkdir -p $(BUILD)/schematics
 	for cell in $(CELLS); do $(PYTHON) xschem/$$cell.py --out $(BUILD)/schematics || exit 1; \
 	  cmp xschem/$$cell.sch $(BUILD)/schematics/$$cell.sch || { echo "xschem/$$cell.sch is stale: run make schematics"; exit 1; }; done
+
+# MEASUREMENT CODE
+python-test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+# ONE CONVERSION AT TYPICAL
+convert: all
+	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
+
+# SIGN-OFF
+signoff: all
+	signoff run $(SIGNOFF_CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: check-schematics python-test ctrl-test signoff
 
 clean:
 	rm -rf $(BUILD)

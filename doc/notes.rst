@@ -1,0 +1,59 @@
+Design notes
+============
+
+Each entry is a failure we met while building the first cut, with its cause and the fix now in the
+design. Figures name the run that showed them.
+
+Core
+----
+
+* **The start-up leg drew current and still failed cold.** A skewed inverter with an always-on
+  pfet_01v8 pull-up (four devices of 0.42/20 in series) drew 135 nA at typical and could not hold
+  its node low at -40 and 27 C, so injection never stopped and I_PTAT settled 2.6 times high
+  (scratch DC run, tt, schematic). The leg was replaced by a mirror copy that charges STARTB, a leaker
+  at V_GS = 0 that defines STARTB at DC, and pfet injectors gated by STARTB and ENB. It draws no
+  current once the loop runs.
+* **The start-up window closed at a few nA.** At ff, 120 C the copy on a bare STARTB node charged it
+  within 1 us while the loop carried about 1% of its current, and the loop then crept up for 30 us
+  (scratch wake-up transient, schematic). A 50 fF MIM on STARTB keeps the window open until the
+  current is near its final value. I_REF then settles to 0.01% within 17 us of EN.
+* **The nfet cascode bias deadlocked.** VNC is made from a VPG copy, and VPG draws no current until
+  the cascode MNC2 conducts, so the pair never started (scratch wake-up transient). The start-up
+  injects into VNC as well as into the pair's gate.
+* **The self-biased core had two DC solutions.** ngspice recomputes each point of a DC temperature
+  sweep from scratch, and at ss, 1.62 V some points landed in the dead state. The leaker on STARTB
+  removes the dead state as a DC solution. Part of the trouble was a singular matrix in the kit's ss
+  model of nfet_01v8 at W = 0.42 um, L = 20 um, so the VNC diode is 0.5 um wide.
+* **The CTAT loop slewed up on one unit of bias.** M1's drain had to climb about 1 V on 50 nA into the
+  compensation capacitor, which took 10 us after the PTAT loop had settled (scratch wake-up
+  transient, ss, -40 C). While STARTB is low, a pfet pulls M1's drain up, and the loop settles from
+  above.
+* **Trapezoidal integration rang.** I_REF alternated by 0.17 nA from one time point to the next in a
+  settled core, which vanished with Gear integration. Every bench runs with method=gear.
+
+Transfer
+--------
+
+* **The tilt that minimises the nonlinearity is larger than planned.** With R_B2 swept from 20 to 100
+  units, the fitted nonlinearity was smallest, 0.9 C, near +1300 ppm/K in I_REF, against the planned
+  +400 to +540 ppm/K (DC temperature sweep of the core, tt, schematic). V_PTAT itself bends upward by
+  about 0.8% at the hot end, and the CTAT part adds the V_GS curvature. The larger tilt lowers the
+  width's slope by about 40%, so 24 pF gave 0.56 C per count. The ramp capacitor is 32 pF, which
+  gives 0.44 C per count in the same sweep.
+
+Small cells
+-----------
+
+* **Minimum-length pfets leaked 1.27 uA in the enable latch at fast.** pfet_01v8 at L = 0.15 um leaks
+  about 176 nA per um at ff, 120 C, 1.98 V, against 26 pA per um at L = 0.25 um. Every pfet in the
+  small cells is 0.25 um long or more.
+
+Controller and co-simulation
+----------------------------
+
+* **Output bits 31 and up came out wrong through d_cosim.** ngspice's Verilator shim tests output bits
+  with an int shift, so SEN never reached the analog side of a 36-bit output vector. The build copies
+  the shim with a 64-bit shift into build/cosim and puts it first on ngspice's source path.
+* **vlnggen named the library after a hidden file.** It takes the first argument that ends in .v, so
+  the build links the wrapper under that name. It also exits 0 on failure, so the build checks that
+  the library exists.

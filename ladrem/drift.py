@@ -1,0 +1,114 @@
+import itertools
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+from ladrem.convert import CLOCK_HZ, QUANTISATION_LSB
+from ladrem.waveforms import MeasurementError, first_crossing, read, report
+
+TEMPERATURES = (-40, 27, 120)
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# A calibration pair without the controller: the V_PTAT/2 conversion, then the V_PTAT one.
+# SEN, HALF and CLR come through kit buffers from sources with 1 ns edges.
+DECK = """* calibration pair at {temp} C
+.include {header}
+.include {netlist}
+.include {root}/spice/ladrem_analog.spice
+
+* SUPPLIES
+vdda VDDA 0 {vdd}
+vdrv VDRV 0 {vdd}
+
+* STIMULUS
+vsen sen_c 0 pwl(0 0 0.5u 0 0.501u {vdd} 20.5u {vdd} 20.501u 0 60u 0 60.001u {vdd} 80u {vdd} 80.001u 0)
+vhalf half_c 0 pwl(0 {vdd} 58u {vdd} 58.001u 0)
+vclr clr_c 0 0
+xbsen sen_c 0 0 VDRV VDRV SEN sky130_fd_sc_hd__buf_2
+xbhalf half_c 0 0 VDRV VDRV HALF sky130_fd_sc_hd__buf_2
+xbclr clr_c 0 0 VDRV VDRV CLR sky130_fd_sc_hd__buf_2
+
+* DUT
+xdut VDDA 0 SEN HALF CLR EN ladrem_analog
+cen EN 0 5f
+
+.save v(SEN) v(EN) v(xdut.RAMP) v(xdut.VPTAT) v(xdut.VHALF)
+.control
+set temp = {temp}
+set wr_singlescale
+set wr_vecnames
+tran 20n 180u
+wrdata {output} v(SEN) v(EN) v(xdut.RAMP) v(xdut.VPTAT) v(xdut.VHALF)
+.endc
+.end
+"""
+
+COLUMNS = ("v(sen)", "v(en)", "v(xdut.ramp)", "v(xdut.vptat)", "v(xdut.vhalf)")
+
+
+def pair(columns, vdd):
+    """Unquantised counts of the two conversions and the count at the V_PTAT crossing."""
+    time, level = columns["scale"], vdd / 2
+    result = {}
+    for name, after, target in (("half", 0.0, "v(xdut.vhalf)"), ("full", 50e-6, "v(xdut.vptat)")):
+        sen_fall = first_crossing(time, columns["v(sen)"], level, "fall", after=after, what="SEN")
+        en_fall = first_crossing(time, columns["v(en)"], level, "fall", after=sen_fall, what="EN")
+        crossing = first_crossing(time, columns["v(xdut.ramp)"] - columns[target], 0.0, "rise", after=sen_fall,
+                                  before=en_fall, what="RAMP against its threshold")
+        result[name] = (en_fall - sen_fall) * CLOCK_HZ
+        result[f"{name}_reference"] = (crossing - sen_fall) * CLOCK_HZ
+    result["offset"] = 2 * result["half"] - result["full"]
+    return result
+
+
+def worst(pairs):
+    """The calibrated error of a conversion at every temperature with the offset taken at every other."""
+    errors = {}
+    for (calibrated_at, calibration), (converted_at, conversion) in itertools.product(pairs.items(), repeat=2):
+        errors[(calibrated_at, converted_at)] = conversion["full"] - calibration["offset"] - conversion["full_reference"]
+    key = max(errors, key=lambda key: abs(errors[key]))
+    return key, errors[key]
+
+
+def figures(pairs):
+    offsets = [one["offset"] for one in pairs.values()]
+    (calibrated_at, converted_at), error = worst(pairs)
+    result = {f"offset_{name}_counts": pairs[temp]["offset"] for temp, name in zip(TEMPERATURES, ("cold", "room", "hot"))}
+    result |= {
+        "drift_lsb": max(offsets) - min(offsets),
+        "analog_error_lsb": error,
+        "error_lsb": math.copysign(abs(error) + QUANTISATION_LSB, error),
+        "calibrated_at_c": calibrated_at,
+        "converted_at_c": converted_at,
+    }
+    return result
+
+
+def simulate(temp, folder, vdd):
+    output = folder / f"drift_{temp}.txt"
+    deck = folder / f"drift_{temp}.sp"
+    deck.write_text(DECK.format(temp=temp, vdd=vdd, root=ROOT, output=output.name, header=os.environ["SIGNOFF_HEADER"],
+                                netlist=os.environ["SIGNOFF_NETLIST"]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"drift_{temp}.log").write_text(done.stdout + done.stderr)
+    if done.returncode or "Error" in done.stdout:
+        raise MeasurementError(f"ngspice failed at {temp} C, see {folder}/drift_{temp}.log")
+    return pair(read(output, COLUMNS), vdd)
+
+
+def main():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        if name not in os.environ:
+            raise MeasurementError(f"{name} is not set")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    report(figures({temp: simulate(temp, folder, vdd) for temp in TEMPERATURES}))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"drift: {error}")
