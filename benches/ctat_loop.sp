@@ -1,0 +1,68 @@
+Ladrem CTAT V_GS loop gain by double injection at M1's gate
+
+.param vdd=1.8
+.param u=1
+
+* SUPPLY AND CONTROLS
+vdda VDDA 0 {vdd}
+ven EN 0 {vdd}
+venb ENB 0 0
+vrst RST 0 {vdd}
+
+* CORE WITH THE LOOP BROKEN
+* ctat_gen's VX and VG1 are one net in the core. Here vi joins them at DC, with + on VG1, and
+* ii drives VG1. Run 1 (u=1) injects voltage, run 2 (u=0) injects current.
+xptat VDDA 0 EN ENB VPG VPC STARTB ptat_gen
+xctat VDDA 0 EN ENB IBCT VCG STARTB VX VG1 ctat_gen
+xmirror VDDA 0 VPG VPC VCG IREF VPTAT VHALF IBCT IBCMP mirror_bank
+xswitch VDDA 0 RST IREF RAMP ramp_switch
+vi VG1 VX dc 0 ac {u}
+ii 0 VG1 dc 0 ac {1-u}
+
+* LOADS
+* IBCMP feeds an nfet diode that stands in for the comparator's bias input.
+xcap RAMP 0 ramp_cap
+xcmpbias IBCMP IBCMP 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1
+
+.control
+op
+let vptat_v = v(VPTAT)
+let vgs_v = v(VX)
+echo "vptat_v = $&vptat_v"
+echo "vgs_v = $&vgs_v"
+
+ac dec 40 1 1g
+let vx1 = v(VG1)
+let ix1 = i(vi)
+alterparam u=0
+reset
+ac dec 40 1 1g
+let vx2 = v(VG1)
+let ix2 = i(vi)
+
+* LOOP GAIN
+let loop = -1/(1 - 1/(2*(ac1.ix1*vx2 - ac1.vx1*ix2) + ac1.vx1 + ix2))
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+let loop_gain_db = loop_db[0]
+let low_phase_deg = loop_phase[0]
+echo "loop_gain_db = $&loop_gain_db"
+echo "low_phase_deg = $&low_phase_deg"
+
+* UNWRAP CHECK
+* A negative-feedback loop starts near 0 deg. If it does not, the gain is lifted out of reach
+* so that the crossing below fails and voids the run.
+let lift = 0
+if abs(low_phase_deg) gt 20
+  echo "error: loop phase at 1 Hz is $&low_phase_deg deg"
+  let lift = 1000
+end
+let loop_db_checked = loop_db + lift
+
+* MARGIN
+meas ac unity_gain_hz when loop_db_checked=0 fall=1
+meas ac unity_phase_deg find loop_phase at=$&unity_gain_hz
+let phase_margin_deg = 180 + unity_phase_deg
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end

@@ -1,0 +1,76 @@
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from ladrem.linearity import DEAD_VPTAT
+from ladrem.waveforms import MeasurementError, read, report
+
+FILE = "mismatch.txt"
+SAMPLE_TEMP = 27.0  # C
+
+
+def load(path):
+    """The nominal ratio over the sweep and the sample ratio taken at SAMPLE_TEMP."""
+    columns = read(path, ["vptat", "iref", "vptat_sample", "iref_sample"])
+    temperature = columns["scale"]
+    if np.any(np.diff(temperature) <= 0):
+        raise MeasurementError(f"{path} repeats a temperature")
+
+    # The sample is one operating point, which the deck writes into every row.
+    for name in ("vptat_sample", "iref_sample"):
+        if np.ptp(columns[name]) > 1e-9 * np.max(np.abs(columns[name])):
+            raise MeasurementError(f"{path} has a column {name} that is not constant")
+
+    dead = (columns["vptat"] < DEAD_VPTAT) | (columns["iref"] <= 0)
+    if np.any(dead):
+        listed = ", ".join(f"{t:g}" for t in temperature[dead])
+        raise MeasurementError(f"the nominal core is dead at {listed} C")
+    vptat_sample, iref_sample = columns["vptat_sample"][0], columns["iref_sample"][0]
+    if vptat_sample < DEAD_VPTAT or iref_sample <= 0:
+        raise MeasurementError(f"the sample core is dead at {SAMPLE_TEMP:g} C")
+    return temperature, columns["vptat"] / columns["iref"], float(vptat_sample / iref_sample)
+
+
+def reading(temperature, ratio, sample):
+    """The temperature at which the nominal ratio equals the sample ratio."""
+    step = np.diff(ratio)
+    if np.all(step < 0):
+        temperature, ratio = temperature[::-1], ratio[::-1]
+    elif not np.all(step > 0):
+        raise MeasurementError("the nominal ratio is not monotonic over the sweep")
+    if not ratio[0] <= sample <= ratio[-1]:
+        raise MeasurementError(f"the sample ratio {sample:g} lies outside the nominal {ratio[0]:g} to {ratio[-1]:g}")
+    return float(np.interp(sample, ratio, temperature))
+
+
+def figures(path):
+    temperature, ratio, sample = load(path)
+    if not temperature[0] <= SAMPLE_TEMP <= temperature[-1]:
+        raise MeasurementError(f"the sweep does not reach {SAMPLE_TEMP:g} C")
+    nominal = float(np.interp(SAMPLE_TEMP, temperature, ratio))
+    return {
+        "reading_c": reading(temperature, ratio, sample),
+        "ratio_shift_pct": 100 * (sample / nominal - 1),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if argv:
+            path = pathlib.Path(argv[0])
+        elif "SIGNOFF_DIR" in os.environ:
+            path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / FILE
+        else:
+            raise MeasurementError("give the sweep file, or run under signoff with SIGNOFF_DIR set")
+        report(figures(path))
+    except MeasurementError as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
