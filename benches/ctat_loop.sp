@@ -20,9 +20,11 @@ vi VG1 VX dc 0 ac {u}
 ii 0 VG1 dc 0 ac {1-u}
 
 * LOADS
-* IBCMP feeds an nfet diode that stands in for the comparator's bias input.
+* IBCMP feeds the comparator, whose inputs see V_PTAT through tap_select and RAMP at 0 V.
 xcap RAMP 0 ramp_cap
-xcmpbias IBCMP IBCMP 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1
+vhalf HALF 0 0
+xtap VDDA 0 HALF VPTAT VHALF VTH tap_select
+xcmp VDDA 0 EN ENB IBCMP VTH RAMP CMP comparator
 
 .control
 op

@@ -22,9 +22,12 @@ xcore VDDA 0 EN ENB RST RAMP VPTAT VHALF IBCMP ladrem_core
 
 * LOADS
 * With RST low, RAMP is held at 0.2 V, inside the ramp's swing, so that the current in vramp
-* is I_REF. IBCMP feeds an nfet diode that stands in for the comparator's bias input.
+* is I_REF. IBCMP feeds the comparator, whose inputs see V_PTAT through tap_select and the
+* ramp level.
 vramp RAMP 0 0.2
-xcmpbias IBCMP IBCMP 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1
+vhalf HALF 0 0
+xtap VDDA 0 HALF VPTAT VHALF VTH tap_select
+xcmp VDDA 0 EN ENB IBCMP VTH RAMP CMP comparator
 
 .save v(VDDA) v(EN) v(VPTAT) i(vramp) v(IBCMP) v(xcore.STARTB)
 

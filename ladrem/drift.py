@@ -6,13 +6,14 @@ import subprocess
 import sys
 
 from ladrem.convert import CLOCK_HZ, QUANTISATION_LSB
-from ladrem.waveforms import MeasurementError, first_crossing, read, report
+from ladrem.waveforms import MeasurementError, crossings, first_crossing, read, report
 
 TEMPERATURES = (-40, 27, 120)
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # A calibration pair without the controller: the V_PTAT/2 conversion, then the V_PTAT one.
-# SEN, HALF and CLR come through kit buffers from sources with 1 ns edges.
+# SEN, HALF and CLR come through kit buffers from sources with 1 ns edges. The second SEN
+# rises at 90 us, after the slowest V_PTAT/2 conversion (slow corner, 120 C) has ended.
 DECK = """* calibration pair at {temp} C
 .include {header}
 .include {netlist}
@@ -23,8 +24,8 @@ vdda VDDA 0 {vdd}
 vdrv VDRV 0 {vdd}
 
 * STIMULUS
-vsen sen_c 0 pwl(0 0 0.5u 0 0.501u {vdd} 20.5u {vdd} 20.501u 0 60u 0 60.001u {vdd} 80u {vdd} 80.001u 0)
-vhalf half_c 0 pwl(0 {vdd} 58u {vdd} 58.001u 0)
+vsen sen_c 0 pwl(0 0 0.5u 0 0.501u {vdd} 20.5u {vdd} 20.501u 0 90u 0 90.001u {vdd} 110u {vdd} 110.001u 0)
+vhalf half_c 0 pwl(0 {vdd} 88u {vdd} 88.001u 0)
 vclr clr_c 0 0
 xbsen sen_c 0 0 VDRV VDRV SEN sky130_fd_sc_hd__buf_2
 xbhalf half_c 0 0 VDRV VDRV HALF sky130_fd_sc_hd__buf_2
@@ -39,7 +40,7 @@ cen EN 0 5f
 set temp = {temp}
 set wr_singlescale
 set wr_vecnames
-tran 20n 180u
+tran 20n 220u
 wrdata {output} v(SEN) v(EN) v(xdut.RAMP) v(xdut.VPTAT) v(xdut.VHALF)
 .endc
 .end
@@ -52,9 +53,12 @@ def pair(columns, vdd):
     """Unquantised counts of the two conversions and the count at the V_PTAT crossing."""
     time, level = columns["scale"], vdd / 2
     result = {}
-    for name, after, target in (("half", 0.0, "v(xdut.vhalf)"), ("full", 50e-6, "v(xdut.vptat)")):
+    sen_rises = crossings(time, columns["v(sen)"], level, "rise")
+    if len(sen_rises) != 2:
+        raise MeasurementError(f"expected two SEN pulses, found {len(sen_rises)}")
+    for name, after, before, target in (("half", 0.0, sen_rises[1], "v(xdut.vhalf)"), ("full", sen_rises[1], math.inf, "v(xdut.vptat)")):
         sen_fall = first_crossing(time, columns["v(sen)"], level, "fall", after=after, what="SEN")
-        en_fall = first_crossing(time, columns["v(en)"], level, "fall", after=sen_fall, what="EN")
+        en_fall = first_crossing(time, columns["v(en)"], level, "fall", after=sen_fall, before=before, what="EN")
         crossing = first_crossing(time, columns["v(xdut.ramp)"] - columns[target], 0.0, "rise", after=sen_fall,
                                   before=en_fall, what="RAMP against its threshold")
         result[name] = (en_fall - sen_fall) * CLOCK_HZ
