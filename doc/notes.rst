@@ -41,6 +41,23 @@ Transfer
   width's slope by about 40%, so 24 pF gave 0.56 C per count. The ramp capacitor is 32 pF, which
   gives 0.44 C per count in the same sweep.
 
+Benches
+-------
+
+* **The code was read across its own edge.** The convert post script sampled the code 2 ns after
+  valid rose, but the bits switch on that same clock edge and the solver may step across it, so at
+  the extreme corners the code came out tens of counts wrong and disagreed with the analog error.
+  The code is now read in the middle of the valid strobe (convert bench, slow and fast, schematic).
+* **An analog clock set the time step.** A 20 MHz PULSE source into an adc_bridge put a breakpoint on
+  every edge, and one conversion run took 175 s at tt. The clock drives only the controller, so it is
+  a d_osc in the digital domain, and the run takes 11 s with the same analog error within 0.002 LSB.
+* **The drift bench's second conversion overlapped the first.** At slow and 120 C the V_PTAT/2
+  conversion ran past the second SEN at 60 us, SEN held EN high, and d came out as -4000 counts. The
+  second SEN now rises at 90 us, and the measurement fails if the first EN fall is not before it.
+* **The comparator bends the ramp when hot.** With its RAMP input attached, the upper half of the
+  ramp runs 0.15% faster than the lower half at fast and 120 C, against 0.01% without it (scratch
+  ramp run, schematic). This enters the calibrated code as 1.3 counts at fast and is still open.
+
 Small cells
 -----------
 

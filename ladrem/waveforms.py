@@ -1,5 +1,3 @@
-"""Reading ngspice wrdata files and finding threshold crossings in them."""
-
 import math
 import pathlib
 

@@ -1,10 +1,3 @@
-"""Types out xschem leaf schematics from a short description in Python.
-
-Every device pin gets a net label, so the drawing is a grid of labelled
-devices rather than a wired diagram. Each device carries the reason for its
-size as a text beside it.
-"""
-
 import pathlib
 import re
 import sys
@@ -39,6 +32,8 @@ def junction(width, fingers=1):
     }
 
 
+# Every device pin gets a net label, so the drawing is a grid of labelled devices rather than a
+# wired diagram, and each device carries the reason for its size as a text beside it.
 class Schematic:
     def __init__(self, name, description=""):
         self.name = name
