@@ -58,6 +58,25 @@ Benches
   ramp runs 0.15% faster than the lower half at fast and 120 C, against 0.01% without it (scratch
   ramp run, schematic). This enters the calibrated code as 1.3 counts at fast and is still open.
 
+Comparator
+----------
+
+* **The plain mirror load made the delay follow VTH.** OUT1 rested on the pair's triode edge, which
+  moves with the common mode, so the delay was 394 ns at VTH = 0.15 V and 662 ns at 0.5 V (scratch
+  comparator bench, tt, schematic). A small nfet from OUT1 to OUT2 holds OUT1 near its trip level
+  until the crossing and is off after it.
+* **A long pair dragged VTH.** The tail moves at half the ramp's slope and pulls VTH through the
+  pair's gate capacitance. With L = 10 um this shifted VTH by 0.6 mV behind 1.5 Mohm. L = 4.2 um
+  halves it, and the rest is about 0.2 mV per Mohm at 27 C. The V_PTAT tap has about four times the
+  impedance of the V_PTAT/2 tap, so the shift differs between the two calibration conversions and
+  is still open at the slow and fast corners.
+* **A short second stage drifted.** MNGAIN at L = 0.3 to 0.5 um moved the offset by 0.1 to 0.4 mV
+  over temperature. L = 1.2 um tracks the mirror.
+* **Unequal pfet units mirrored badly.** A 0.5 um wide diode against a 7.5 um tail gave a tenth of
+  the intended current, so every bias device is the same unit.
+* **A pull-up fed from the output latched CMP high at start-up.** It was removed. CMP still pulses
+  high for about 150 ns some 2 us after EN rises, inside the SEN window where the latch ignores it.
+
 Small cells
 -----------
 

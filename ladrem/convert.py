@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from ladrem.waveforms import MeasurementError, crossings, first_crossing, mean_between, read, report, value_at
+from ladrem.waveforms import MeasurementError, crossings, first_crossing, load_named, mean_between, report, value_at
 
 CLOCK_HZ = 20e6
 # With half-count steps, 2*q_half - q_full - q_code lies anywhere within one count, so a single
@@ -111,10 +111,7 @@ def figures(wave, vdd):
 
 
 def load(path):
-    columns = read(path, list(COLUMNS.values()))
-    wave = {name: columns[column] for name, column in COLUMNS.items()}
-    wave["time"] = columns["scale"]
-    return wave
+    return load_named(path, COLUMNS)
 
 
 def main():

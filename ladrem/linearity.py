@@ -1,10 +1,8 @@
-import os
-import pathlib
 import sys
 
 import numpy as np
 
-from ladrem.waveforms import MeasurementError, read, report
+from ladrem.waveforms import MeasurementError, file_post, read
 
 FILE = "linearity.txt"
 FIT_POINTS = (0.0, 100.0)  # C
@@ -67,19 +65,7 @@ def figures(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        if argv:
-            path = pathlib.Path(argv[0])
-        elif "SIGNOFF_DIR" in os.environ:
-            path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / FILE
-        else:
-            raise MeasurementError("give the sweep file, or run under signoff with SIGNOFF_DIR set")
-        report(figures(path))
-    except MeasurementError as error:
-        print(f"linearity: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return file_post("linearity", FILE, figures, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

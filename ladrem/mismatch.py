@@ -1,11 +1,9 @@
-import os
-import pathlib
 import sys
 
 import numpy as np
 
 from ladrem.linearity import DEAD_VPTAT
-from ladrem.waveforms import MeasurementError, read, report
+from ladrem.waveforms import MeasurementError, file_post, read
 
 FILE = "mismatch.txt"
 SAMPLE_TEMP = 27.0  # C
@@ -57,19 +55,7 @@ def figures(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        if argv:
-            path = pathlib.Path(argv[0])
-        elif "SIGNOFF_DIR" in os.environ:
-            path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / FILE
-        else:
-            raise MeasurementError("give the sweep file, or run under signoff with SIGNOFF_DIR set")
-        report(figures(path))
-    except MeasurementError as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return file_post("mismatch", FILE, figures, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from ladrem.waveforms import MeasurementError, first_crossing, read, report, value_at
+from ladrem.waveforms import MeasurementError, first_crossing, load_named, report, value_at
 
 SUPPLY_POINT = 0.9  # of the final VDDA
 VPTAT_BAND = 0.01
@@ -97,10 +97,7 @@ def figures(wave):
 
 
 def load(path):
-    columns = read(path, list(COLUMNS.values()))
-    wave = {name: columns[column] for name, column in COLUMNS.items()}
-    wave["time"] = columns["scale"]
-    return wave
+    return load_named(path, COLUMNS)
 
 
 def main():

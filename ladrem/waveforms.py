@@ -1,5 +1,7 @@
 import math
+import os
 import pathlib
+import sys
 
 import numpy as np
 
@@ -37,6 +39,14 @@ def read(path, names):
     if np.any(np.diff(columns["scale"]) < 0):
         raise MeasurementError(f"{path} has a scale that runs backwards")
     return columns
+
+
+def load_named(path, columns):
+    """A wrdata file's columns under the names that a measurement uses, with the scale as time."""
+    table = read(path, list(columns.values()))
+    wave = {name: table[column] for name, column in columns.items()}
+    wave["time"] = table["scale"]
+    return wave
 
 
 def crossings(time, value, level, edge):
@@ -88,3 +98,19 @@ def report(figures):
         if not math.isfinite(number):
             raise MeasurementError(f"{name} is not finite")
         print(f"{name} = {number:.6g}")
+
+
+def file_post(label, file, figures, argv):
+    """The main of a post script that reads one file: given on the command line, or in SIGNOFF_DIR."""
+    try:
+        if argv:
+            path = pathlib.Path(argv[0])
+        elif "SIGNOFF_DIR" in os.environ:
+            path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / file
+        else:
+            raise MeasurementError("give the file, or run under signoff with SIGNOFF_DIR set")
+        report(figures(path))
+    except MeasurementError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    return 0
