@@ -96,8 +96,9 @@ def simulate(temp, folder, vdd):
     deck.write_text(DECK.format(temp=temp, vdd=vdd, root=ROOT, output=output.name, header=os.environ["SIGNOFF_HEADER"],
                                 netlist=os.environ["SIGNOFF_NETLIST"]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"drift_{temp}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "Error" in done.stdout:
+    log = done.stdout + done.stderr
+    (folder / f"drift_{temp}.log").write_text(log)
+    if done.returncode or "Error" in log:
         raise MeasurementError(f"ngspice failed at {temp} C, see {folder}/drift_{temp}.log")
     return pair(read(output, COLUMNS), vdd)
 

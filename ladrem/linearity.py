@@ -18,6 +18,12 @@ def point(temperature, value, where):
     return float(value[found[0]])
 
 
+def dead_at(temperature, vptat, iref):
+    """The swept temperatures at which the core carries no current, as text."""
+    dead = (vptat < DEAD_VPTAT) | (iref <= 0)
+    return ", ".join(f"{t:g}" for t in temperature[dead])
+
+
 def load(path):
     """Temperature, V_PTAT and I_REF of the sweep, refusing a dead point."""
     columns = read(path, ["vptat", "iref"])
@@ -29,9 +35,7 @@ def load(path):
 
     # A dead point fails the run and is never dropped, because the self-biased core is
     # solved afresh at every temperature and may settle at zero current at any of them.
-    dead = (vptat < DEAD_VPTAT) | (iref <= 0)
-    if np.any(dead):
-        listed = ", ".join(f"{t:g}" for t in temperature[dead])
+    if listed := dead_at(temperature, vptat, iref):
         raise MeasurementError(f"the core is dead at {listed} C (V_PTAT under {DEAD_VPTAT:g} V or no I_REF)")
     return temperature, vptat, iref
 

@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from ladrem.linearity import DEAD_VPTAT
+from ladrem.linearity import DEAD_VPTAT, dead_at
 from ladrem.waveforms import MeasurementError, file_post, read
 
 FILE = "mismatch.txt"
@@ -21,9 +21,7 @@ def load(path):
         if np.ptp(columns[name]) > 1e-9 * np.max(np.abs(columns[name])):
             raise MeasurementError(f"{path} has a column {name} that is not constant")
 
-    dead = (columns["vptat"] < DEAD_VPTAT) | (columns["iref"] <= 0)
-    if np.any(dead):
-        listed = ", ".join(f"{t:g}" for t in temperature[dead])
+    if listed := dead_at(temperature, columns["vptat"], columns["iref"]):
         raise MeasurementError(f"the nominal core is dead at {listed} C")
     vptat_sample, iref_sample = columns["vptat_sample"][0], columns["iref_sample"][0]
     if vptat_sample < DEAD_VPTAT or iref_sample <= 0:
