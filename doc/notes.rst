@@ -90,6 +90,12 @@ Controller and co-simulation
 * **Output bits 31 and up came out wrong through d_cosim.** ngspice's Verilator shim tests output bits
   with an int shift, so SEN never reached the analog side of a 36-bit output vector. The build copies
   the shim with a 64-bit shift into build/cosim and puts it first on ngspice's source path.
+* **In a checkout under a path with capitals the stock shim came back.** ngspice lowercases the path
+  in ``set sourcepath``, so the patched copy was not found and vlnggen silently compiled the stock
+  shim, SEN never rose and every conversion bench failed (make cosim in a clone under a folder with
+  capitals). The source path now holds only the patched copy, given relative to the build folder,
+  vlnggen is called by its full path, and the patched copy defines a marker symbol without which
+  the build deletes the library and fails.
 * **vlnggen named the library after a hidden file.** It takes the first argument that ends in .v, so
   the build links the wrapper under that name. It also exits 0 on failure, so the build checks that
   the library exists.

@@ -26,8 +26,13 @@ ctrl-test-verilator: $(CTRL_RTL) $(CTRL_TB)
 # CO-SIMULATION LIBRARY
 # The stock verilator_shim.cpp tests output bits with (1 << i), an int, so
 # bits 31 and up of the 36-bit output vector come out wrong. A copy with a
-# 64-bit shift is placed first on the ngspice source path. vlnggen names the
-# library after the first argument ending in .v, hence the link.
+# 64-bit shift and a marker symbol is the only entry on the ngspice source
+# path. ngspice lowercases that path, so it is given relative to the build
+# folder, and the library is refused unless it carries the marker.
+# vlnggen names the library after the first argument ending in .v, hence the
+# link.
+COSIM_MARKER := ladrem_shim_wide_outputs
+
 cosim: $(COSIM_DIR)/ladrem_cosim.so
 
 $(COSIM_DIR)/ladrem_cosim.so: rtl/ladrem_cosim.sv $(CTRL_RTL) mk/ctrl.mk
@@ -37,8 +42,10 @@ $(COSIM_DIR)/ladrem_cosim.so: rtl/ladrem_cosim.sv $(CTRL_RTL) mk/ctrl.mk
 	cp $(NGSPICE_SCRIPTS)/src/ngspice/*.h $(COSIM_SHIM)/ngspice/
 	sed -e 's/(1 << /(1ULL << /g' $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp > $(COSIM_SHIM)/verilator_shim.cpp
 	grep -q '(1ULL << i)' $(COSIM_SHIM)/verilator_shim.cpp
-	printf 'set sourcepath = ( %s $$sourcepath )\n' $(abspath $(COSIM_SHIM)) > $(COSIM_DIR)/.spiceinit
+	printf 'extern "C" const int $(COSIM_MARKER) = 1;\n' >> $(COSIM_SHIM)/verilator_shim.cpp
+	printf 'set sourcepath = ( ./shim )\n' > $(COSIM_DIR)/.spiceinit
 	ln -s $(abspath rtl/ladrem_cosim.sv) $(COSIM_DIR)/ladrem_cosim.v
-	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module ladrem_cosim \
+	cd $(COSIM_DIR) && ngspice $(NGSPICE_SCRIPTS)/vlnggen -- --top-module ladrem_cosim \
 	  ladrem_cosim.v $(abspath $(CTRL_RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
+	@nm -D --defined-only $@ | grep -qw $(COSIM_MARKER) || { rm -f $@; echo "$@ was built from the stock shim"; exit 1; }
