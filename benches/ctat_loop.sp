@@ -1,5 +1,7 @@
 Ladrem CTAT V_GS loop gain by double injection at M1's gate
 
+.include ../spice/ladrem_core.spice
+
 .param vdd=1.8
 .param u=1
 
@@ -10,12 +12,9 @@ venb ENB 0 0
 vrst RST 0 {vdd}
 
 * CORE WITH THE LOOP BROKEN
-* ctat_gen's VX and VG1 are one net in the core. Here vi joins them at DC, with + on VG1, and
-* ii drives VG1. Run 1 (u=1) injects voltage, run 2 (u=0) injects current.
-xptat VDDA 0 EN ENB VPG VPC STARTB ptat_gen
-xctat VDDA 0 EN ENB IBCT VCG STARTB VX VG1 ctat_gen
-xmirror VDDA 0 VPG VPC VCG IREF VPTAT VHALF IBCT IBCMP mirror_bank
-xswitch VDDA 0 RST IREF RAMP ramp_switch
+* The macro joins the core's VX and VG1. Here vi joins them at DC, with + on VG1, and ii
+* drives VG1. Run 1 (u=1) injects voltage, run 2 (u=0) injects current.
+xcore VDDA 0 EN ENB RST RAMP VPTAT VHALF IBCMP VX VG1 ladrem_core
 vi VG1 VX dc 0 ac {u}
 ii 0 VG1 dc 0 ac {1-u}
 

@@ -11,7 +11,7 @@ venb ENB 0 0
 vrst RST 0 0
 
 * DUT
-xcore VDDA 0 EN ENB RST RAMP VPTAT VHALF IBCMP ladrem_core
+xcore VDDA 0 EN ENB RST RAMP VPTAT VHALF IBCMP VGS VGS ladrem_core
 
 * LOADS
 * I_REF runs into a source at the middle of the ramp. IBCMP feeds the comparator, whose

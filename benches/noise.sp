@@ -12,7 +12,7 @@ vrst RST 0 0
 vhalf HALF 0 0
 
 * DUT AND ITS LOADS
-xcore VDDA 0 EN ENB RST RAMP VPTAT VHALF IBCMP ladrem_core
+xcore VDDA 0 EN ENB RST RAMP VPTAT VHALF IBCMP VGS VGS ladrem_core
 xtap VDDA 0 HALF VPTAT VHALF VTH tap_select
 xcmp VDDA 0 EN ENB IBCMP VTH RAMP CMP comparator
 

@@ -9,7 +9,7 @@ venb ENB 0 0
 vrst RST 0 0
 
 * DUT
-xcore VDDA 0 EN ENB RST RAMP VPTAT VHALF IBCMP ladrem_core
+xcore VDDA 0 EN ENB RST RAMP VPTAT VHALF IBCMP VGS VGS ladrem_core
 
 * RAMP AND THE MATCHED COPY HELD AT V_PTAT
 * IBCMP is built from the same units and cascode as I_REF, so with both outputs at V_PTAT

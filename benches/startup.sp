@@ -18,7 +18,7 @@ venb ENB 0 pwl(0 0 {t_off} 0 {t_off+t_edge} {vdd} {t_on} {vdd} {t_on+t_edge} 0)
 vrst RST 0 0
 
 * DUT
-xcore VDDA 0 EN ENB RST RAMP VPTAT VHALF IBCMP ladrem_core
+xcore VDDA 0 EN ENB RST RAMP VPTAT VHALF IBCMP VGS VGS ladrem_core
 
 * LOADS
 * With RST low, RAMP is held at 0.2 V, inside the ramp's swing, so that the current in vramp

@@ -2,7 +2,7 @@
 .include ladrem_core.spice
 
 .subckt ladrem_analog VDDA VSSA SEN HALF CLR EN
-xcore VDDA VSSA EN ENB RST RAMP VPTAT VHALF IBCMP ladrem_core
+xcore VDDA VSSA EN ENB RST RAMP VPTAT VHALF IBCMP VGS VGS ladrem_core
 xcap RAMP VSSA ramp_cap
 xtap VDDA VSSA HALF VPTAT VHALF VTH tap_select
 xcmp VDDA VSSA EN ENB IBCMP VTH RAMP CMP comparator
