@@ -203,11 +203,18 @@ module ladrem_ctrl #(
     end
 
   // HALF SELECT
-  // HALF has no reset because an asynchronous reset could move it while the
-  // latch is on. It is loaded only when the synchronised EN is low, which is
-  // in CLEAR and FINISH.
-  always_ff @(posedge clk)
-    if (state == CLEAR && en_low)
+  // HALF resets high, but only once the latch is off: a reset during a
+  // conversion first clears the latch through CLR, and the reset reaches HALF
+  // when EN has fallen, so HALF never moves while the latch is on. It is
+  // loaded again only when the synchronised EN is low, in CLEAR and FINISH.
+  logic half_reset_n;
+
+  assign half_reset_n = reset_n || en;
+
+  always_ff @(posedge clk or negedge half_reset_n)
+    if (!half_reset_n)
+      half <= 1'b1;
+    else if (state == CLEAR && en_low)
       half <= 1'b1;
     else if (state == FINISH)
       half <= (kind == CAL_HALF) ? 1'b0 : (kind == CAL_FULL && !offset_accepted);

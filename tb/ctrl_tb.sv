@@ -223,6 +223,8 @@ module ctrl_tb;
     if (clr !== 1'b1 || sen !== 1'b0 || ready !== 1'b0 || valid !== 1'b0)
       report("outputs not in reset state during reset");
     wait_cycles(length);
+    if (en === 1'b0 && half !== 1'b1)
+      report("HALF not high at the end of a reset with the latch off");
     #11.9;
     rst_n = 1'b1;
   endtask
@@ -309,6 +311,7 @@ module ctrl_tb;
     $display("case 1: calibration and conversions");
     ramp_counts = 781.37;
     #173.1;
+    if (half !== 1'b1) report("HALF unknown or low in the power-up reset");
     rst_n = 1'b1;
     repeat (5) begin
       pulse_start();
