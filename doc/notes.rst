@@ -99,3 +99,32 @@ Controller and co-simulation
 * **vlnggen named the library after a hidden file.** It takes the first argument that ends in .v, so
   the build links the wrapper under that name. It also exits 0 on failure, so the build checks that
   the library exists.
+
+Layout
+------
+
+The core is drawn by one Magic script from the kit's device generators. Each of these failures
+was met on the first cut of the drawing and is fixed in the script.
+
+* **The generated devices sat off their origin.** With its gate contact on one side only, the
+  kit's MOS generator centres a device on its bounding box, so the channel lies about 0.16 um from
+  the cell origin, and pfets have their gate contact 0.32 um from the channel against 0.275 um for
+  nfets. Our vias then landed on the gate contacts of the single devices, 184 metal1 spacing
+  errors in Magic's full rules (DRC of the drawn core). We first took them for notches left by via
+  pads shorter than the contact strips, and a second run disproved that. The script now places
+  each device by its channel centre with that shift and reach.
+* **The pair and the nfet row were out of latch-up reach.** Magic flagged 62 places where an
+  n-diffusion lay more than 15 um from a substrate tap, inside the 5 by 5 pair array and on the
+  20 um tall nfets (same DRC run). Tap strips run between the pair's columns, and the VSSA rail
+  under the nfet row is a tap.
+* **The rail's tap stopped short of the pair's last tap strip.** The two taps were 0.1 um apart,
+  which broke the diffusion and local interconnect spacing (second DRC run). The rail's tap now
+  starts on that strip.
+* **The VHALF via stack was below the metal3 area rule.** The metal3 between its via2 and via3 was
+  about 0.14 um² against 0.24 um² (first DRC run). It is a 0.6 um square now.
+* **Drops from the two sides met in the channel.** The script refuses two drops of different nets
+  closer than the metal2 pitch, and five drops of the pfet row met trunks of the pair array. The
+  nets of the pair and of the first nfets now take the lowest tracks, and the pfet row starts
+  3.5 um right of the mirror array.
+
+LVS matched at the first extraction, 156 devices and 11 ports, and no LVS error was met.

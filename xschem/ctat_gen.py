@@ -43,10 +43,4 @@ cell.pfet("MK2", d="IB", g="STARTB", s="NKE", b="VDDA", w=0.42, l=1, note="kick,
 cell.pfet("MPD", d="VCG", g="EN", s="VDDA", b="VDDA", w=0.42, l=1, note="idle, L 1 for leakage at fast 120 C")
 cell.nfet("MND", d="IB", g="ENB", s="VSSA", b="VSSA", w=0.42, l=1, note="idle, M2 off")
 
-# WIRING
-cell.wire("CW1", "VCG", "40f", note="gate line to the mirror bank")
-cell.wire("CW2", "VX", "10f")
-cell.wire("CW4", "VG1", "5f")
-cell.wire("CW3", "IB", "10f")
-
 cell.write()

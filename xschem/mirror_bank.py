@@ -42,11 +42,4 @@ group("MR", ["VPG"] * 3 + ["VCG"], "NXR", "IREF", "cascode, output swings to 0.5
 group("MB", ["VPG"], "NXB", "IBCT", "cascode, bias of the CTAT V_GS device")
 group("MK", ["VPG"] * 3 + ["VCG"], "NXK", "IBCMP", "cascode, comparator bias with the tilt of I_REF")
 
-# WIRING
-cell.wire("CW1", "VPTAT", "20f", note="R_PTAT top to tap_select")
-cell.wire("CW2", "VHALF", "20f")
-cell.wire("CW3", "IREF", "10f")
-cell.wire("CW4", "IBCMP", "20f", note="route to the comparator")
-cell.wire("CW5", "IBCT", "10f")
-
 cell.write()

@@ -63,11 +63,4 @@ cell.nfet("MND1", d="NG", g="ENB", s="VSSA", b="VSSA", w=0.42, l=1, note="idle")
 cell.nfet("MND2", d="VNC", g="ENB", s="VSSA", b="VSSA", w=0.42, l=1, note="idle")
 cell.nfet("MND3", d="STARTB", g="ENB", s="VSSA", b="VSSA", w=0.42, l=1, note="idle, rearms the start-up window")
 
-# WIRING
-cell.wire("CW1", "VPG", "50f", note="gate line across the core")
-cell.wire("CW2", "VPC", "50f", note="cascode line across the core")
-cell.wire("CW3", "NG", "10f")
-cell.wire("CW4", "NR", "10f")
-cell.wire("CW5", "STARTB", "10f")
-
 cell.write()

@@ -24,9 +24,4 @@ cell.nfet("MN2", d="RAMP", g="RST", s="VSSA", b="VSSA", w=0.42, l=1, note="reset
 cell.nfet("MN3", d="IREF", g="RST", s="VSSA", b="VSSA", w=0.42, l=1, note="dump, same as reset")
 cell.nfet("MN4", d="IREF", g="RSTB", s="RAMP", b="VSSA", w=0.42, l=1, note="steering, same as reset to cancel its charge")
 
-# WIRING
-cell.wire("CW1", "RAMP", "20f", note="route to ramp_cap and comparator")
-cell.wire("CW2", "IREF", "10f", note="route from the mirror")
-cell.wire("CW3", "RSTB", "2f")
-
 cell.write()

@@ -1,0 +1,608 @@
+# UNIT SIZES AND COUNTS
+# Sizes follow the leaf schematics. The maps are read top row first, one letter per unit.
+
+set PAIR_W 10
+set PAIR_L 5
+# MN1 in the centre, the eight MN2 units around it, so both sides share one centroid
+set PAIR_MAP {
+    "BBB"
+    "BAB"
+    "BBB"
+}
+set PAIR_LEGEND {
+    A {NG NG VSSA}
+    B {ND2 NG NR}
+}
+
+set MIRROR_W 1
+set MIRROR_L 20
+# A MP1 (NX1), B MP2 (NX2), V MV (I_V), R and r MR (I_REF, r the CTAT unit), K and k MK
+# (comparator bias), D the CTAT diode, C MP3, E MB, P and Q the composite VPC diode.
+# Every group of four sits on two point-symmetric pairs. The PTAT loop's A and B and the
+# ratio pair V and R are in the inner rows, and the single units at the centre.
+set MIRROR_MAP {
+    "KDKD"
+    "VRAB"
+    "RVBA"
+    "PCEQ"
+    "ABVr"
+    "BARV"
+    "DkDK"
+}
+set MIRROR_LEGEND {
+    A {NX1 VPG VDDA}
+    B {NX2 VPG VDDA}
+    C {NX3 VPG VDDA}
+    V {NXV VPG VDDA}
+    R {NXR VPG VDDA}
+    r {NXR VCG VDDA}
+    E {NXB VPG VDDA}
+    K {NXK VPG VDDA}
+    k {NXK VCG VDDA}
+    D {VCG VCG VDDA}
+    P {PB VPC VDDA}
+    Q {VPC VPC PB}
+}
+
+set RES_DEVICE res_high_po_0p69
+set RES_L 100
+set RES_DUMMIES 2
+set RB1_UNITS 7
+set RPTAT_UNITS 38
+set RB2_UNITS 40
+
+# Single devices: name, model, W, L, drain, gate, source
+set NFETS {
+    MNC2  nfet_01v8 20   0.5  VPG    VNC    ND2
+    MNB   nfet_01v8 0.5  20   VNC    VNC    VSSA
+    MN4   nfet_01v8 6.25 6    VPC    NG     VSSA
+    MS2   nfet_01v8 1    0.5  STARTB VSSA   VSSA
+    MND1  nfet_01v8 0.42 1    NG     ENB    VSSA
+    MND2  nfet_01v8 0.42 1    VNC    ENB    VSSA
+    MND3  nfet_01v8 0.42 1    STARTB ENB    VSSA
+    M1    nfet_01v8 10   2    IB     VG1    VSSA
+    M2    nfet_01v8 10   1    VCG    IB     VX
+    MSW   nfet_01v8 4    0.5  RBOT   EN     VSSA
+    MND   nfet_01v8 0.42 1    IB     ENB    VSSA
+    MRSTB nfet_01v8 0.42 0.15 RSTB   RST    VSSA
+    MRST  nfet_01v8 0.42 1    RAMP   RST    VSSA
+    MDUMP nfet_01v8 0.42 1    IREF   RST    VSSA
+    MSTR  nfet_01v8 0.42 1    IREF   RSTB   RAMP
+}
+set PFETS {
+    MPC1  pfet_01v8_lvt 4    1    NG     VPC    NX1
+    MPC2  pfet_01v8_lvt 4    1    VPG    VPC    NX2
+    MPC3  pfet_01v8_lvt 4    1    VNC    VPC    NX3
+    MVC   pfet_01v8_lvt 4    1    VPTAT  VPC    NXV
+    MRC   pfet_01v8_lvt 4    1    IREF   VPC    NXR
+    MBC   pfet_01v8_lvt 4    1    IB     VPC    NXB
+    MKC   pfet_01v8_lvt 4    1    IBCMP  VPC    NXK
+    MS1   pfet_01v8_lvt 0.42 4    STARTB VPG    VDDA
+    MS3   pfet_01v8     0.42 0.5  NSE    ENB    VDDA
+    MS4   pfet_01v8     0.42 1    NG     STARTB NSE
+    MS5   pfet_01v8     0.42 1    VNC    STARTB NSE
+    MPD1  pfet_01v8     0.42 1    VPG    EN     VDDA
+    MPD2  pfet_01v8     0.42 1    VPC    EN     VDDA
+    MK1   pfet_01v8     0.42 0.5  NKE    ENB    VDDA
+    MK2   pfet_01v8     0.42 1    IB     STARTB NKE
+    MPD   pfet_01v8     0.42 1    VCG    EN     VDDA
+    MRP   pfet_01v8     0.42 1    RSTB   RST    VDDA
+}
+# MIM capacitors: name, W, L, top plate
+set MIMS {
+    CC 15 15 IB
+    CS 5  5  STARTB
+}
+
+# Channel tracks from the top. Nets of the pfet side sit high, and the nets of the pair and
+# of the first nfets lowest, so that drops from the two sides do not meet in the channel.
+set TRACKS {
+    VDDA NX1 NX2 NX3 NXV NXR NXB NXK PB NSE NKE IBCMP VPC VCG STARTB IB IREF RSTB EN ENB
+    RST VPTAT VX VG1 RBOT RAMP VHALF VPG VNC NG ND2 NR VSSA
+}
+set PORTS {VDDA VSSA EN ENB RST RAMP VPTAT VHALF IBCMP VX VG1}
+
+# FLOORPLAN
+set RING_LEFT 2.0
+set RING_BOTTOM 2.0
+set RES_PITCH 1.6
+set RES_X0 4.5
+set PAIR_PITCH_X [expr {$PAIR_L + 3.0}]           ;# room for a substrate tap between columns
+set PAIR_PITCH_Y [expr {$PAIR_W + 1.4}]
+set MIRROR_PITCH_X [expr {$MIRROR_L + 1.6}]
+set MIRROR_PITCH_Y [expr {$MIRROR_W + 1.2}]
+set TRACK_PITCH 0.7
+set DEVICE_SLOT 3.2
+set PFET_OFFSET 3.5                                ;# keeps pfet drops clear of the pair's trunks
+
+# HELPERS
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return [format "%.3fum" [grid $value]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {level x y} {
+    set half [dict get {1 0.13 2 0.14 3 0.16} $level]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::via${level}_draw
+}
+
+# One generated cell for each size, placed with its origin at x, y
+proc place {model x y parameters} {
+    global CELLS
+    set key "$model $parameters"
+    if {![dict exists $CELLS $key]} {
+        dict set CELLS $key [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$parameters]
+    }
+    box values 0 0 0 0
+    getcell [dict get $CELLS $key] child 0 0 parent [um $x] [um $y]
+}
+
+# The generator centres a device on its bounding box, so with the gate contact on one side
+# the channel sits off the cell origin. These give the gate contact's distance from the
+# channel edge and the shift of the channel centre.
+proc gate_reach {model} {
+    return [expr {[string match pfet* $model] ? 0.32 : 0.275}]
+}
+
+proc mos_place {model w l x y side} {
+    set topc [expr {$side eq "top"}]
+    set shift [expr {([gate_reach $model] + 0.035) / 2.0 * ($topc ? 1 : -1)}]
+    place $model $x [expr {$y + $shift}] [list w $w l $l nf 1 guard 0 topc $topc botc [expr {!$topc}]]
+    return [expr {$y + ($topc ? 1 : -1) * ($w / 2.0 + [gate_reach $model])}]
+}
+
+# A MOS with one finger, its channel centred on x, y. Returns its pins: drain on the left,
+# source on the right, gate over the middle. A short gate gets its contact pulled out past
+# the source, so that three vias fit side by side.
+proc mos {model w l x y side} {
+    set gate_y [mos_place $model $w $l $x $y $side]
+    set edge [expr {$l / 2.0 + 0.145}]
+    set gate_x $x
+    if {$l < 0.9} {
+        set gate_x [expr {$x + $edge + 0.65}]
+        rect m1 $x [expr {$gate_y - 0.115}] [expr {$gate_x + 0.18}] [expr {$gate_y + 0.115}]
+    }
+    return [dict create D [list [expr {$x - $edge}] $y] S [list [expr {$x + $edge}] $y] G [list $gate_x $gate_y]]
+}
+
+# CHANNEL
+# Every net between the blocks runs on one metal3 track. A pin reaches its track by a drop:
+# a metal2 line (metal4 over the MIMs and the resistors) from the pin to the track, with a
+# via at each end. Drops of different nets must not share a stretch of metal2.
+set DROPS {}
+set SPAN [dict create]
+
+proc track_y {net} {
+    global TRACKS TRACK_TOP TRACK_PITCH
+    set index [lsearch -exact $TRACKS $net]
+    if {$index < 0} {error "no channel track for $net"}
+    return [grid [expr {$TRACK_TOP - $index * $TRACK_PITCH}]]
+}
+
+proc reach {net x} {
+    global SPAN
+    if {[dict exists $SPAN $net]} {
+        lassign [dict get $SPAN $net] low high
+        dict set SPAN $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set SPAN $net [list $x $x]
+    }
+}
+
+proc drop {net x y {from m1}} {
+    global DROPS
+    set target [track_y $net]
+    set low [expr {min($y, $target)}]
+    set high [expr {max($y, $target)}]
+    # Two drops closer than the metal2 pitch of 0.6 um must not overlap
+    foreach other $DROPS {
+        lassign $other other_net other_x other_low other_high
+        if {$other_net ne $net && abs($other_x - $x) < 0.595 && $other_low < $high + 0.3 && $low < $other_high + 0.3} {
+            error "drop of $net at $x, $y meets the drop of $other_net at $other_x"
+        }
+    }
+    lappend DROPS [list $net $x $low $high]
+    if {$from eq "m1"} {via 1 $x $y}
+    rect m2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+    via 2 $x $target
+    reach $net $x
+}
+
+proc drop_high {net x y {from m2}} {
+    set target [track_y $net]
+    if {$from eq "m2"} {
+        via 2 $x $y
+        rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+    if {$from ne "m4"} {via 3 $x $y}
+    rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $target
+    via 3 $x $target
+    reach $net $x
+}
+
+proc tracks {left_end} {
+    global SPAN PORTS
+    dict for {net span} $SPAN {
+        lassign $span low high
+        if {$net in $PORTS} {set low $left_end}
+        set y [track_y $net]
+        rect m3 [expr {$low - 0.25}] [expr {$y - 0.15}] [expr {$high + 0.25}] [expr {$y + 0.15}]
+    }
+}
+
+# Guard ring on the centre line of the box, with metal1 over its local interconnect
+proc ring {kind x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    if {$kind eq "nwell"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
+    foreach side [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]] {
+        lassign $side a b c d
+        rect li [expr {$a - 0.185}] [expr {$b - 0.185}] [expr {$c + 0.185}] [expr {$d + 0.185}]
+        rect m1 [expr {$a - 0.185}] [expr {$b - 0.185}] [expr {$c + 0.185}] [expr {$d + 0.185}]
+    }
+    foreach side [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2]] {
+        lassign $side a b c d
+        rect mcon [expr {$a + 0.5}] [expr {$b - 0.085}] [expr {$c - 0.5}] [expr {$d + 0.085}]
+    }
+    foreach side [list [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]] {
+        lassign $side a b c d
+        rect mcon [expr {$a - 0.085}] [expr {$b + 0.5}] [expr {$c + 0.085}] [expr {$d - 0.5}]
+    }
+}
+
+# Unit array with a ring of dummies. Each unit's drain, gate and source go to vertical
+# metal2 trunks over its column, one trunk a net, and the trunks drop into the channel.
+# Trunk order keeps drains left of sources, so the two metal1 stubs of a unit never meet.
+proc unit_array {model w l map legend x0 y0 pitch_x pitch_y trunks dummy_net {tap_top ""}} {
+    set rows [llength $map]
+    set columns [string length [lindex $map 0]]
+    # Substrate taps between the columns, up to the ring, for the latch-up distance
+    if {$tap_top ne ""} {
+        for {set column -1} {$column <= $columns + 1} {incr column} {
+            set x [expr {$x0 + ($column + 0.5) * $pitch_x}]
+            box values [um [expr {$x - 0.085}]] [um [expr {$y0 - $w / 2.0}]] [um [expr {$x + 0.085}]] [um $tap_top]
+            sky130::subconn_draw
+        }
+    }
+    set edge [expr {$l / 2.0 + 0.145}]
+    set reach [dict create]
+    for {set row -1} {$row <= $rows} {incr row} {
+        for {set column -1} {$column <= $columns} {incr column} {
+            set letter "-"
+            if {$row >= 0 && $row < $rows && $column >= 0 && $column < $columns} {
+                set letter [string index [lindex $map [expr {$rows - 1 - $row}]] $column]
+            }
+            if {$letter eq "-"} {
+                set nets [list $dummy_net $dummy_net $dummy_net]
+            } else {
+                set nets [dict get $legend $letter]
+            }
+            lassign $nets drain gate source
+            set x [expr {$x0 + ($column + 1) * $pitch_x}]
+            set y [expr {$y0 + ($row + 1) * $pitch_y}]
+            set gate_y [mos_place $model $w $l $x $y top]
+            set xd [expr {$x + [dict get $trunks $drain]}]
+            set xg [expr {$x + [dict get $trunks $gate]}]
+            set xs [expr {$x + [dict get $trunks $source]}]
+            rect m1 [expr {$x - $edge}] [expr {$y - 0.115}] $xd [expr {$y + 0.115}]
+            rect m1 $xs [expr {$y - 0.115}] [expr {$x + $edge}] [expr {$y + 0.115}]
+            via 1 $xd $y
+            if {$xs != $xd} {via 1 $xs $y}
+            via 1 $xg $gate_y
+            foreach {net px py} [list $drain $xd $y $source $xs $y $gate $xg $gate_y] {
+                set key [list $net [grid $px]]
+                if {[dict exists $reach $key]} {
+                    lassign [dict get $reach $key] low high
+                    dict set reach $key [list [expr {min($low, $py)}] [expr {max($high, $py)}]]
+                } else {
+                    dict set reach $key [list $py $py]
+                }
+            }
+        }
+    }
+    return $reach
+}
+
+# Trunks of an array drop into the channel from their far end
+proc drop_trunks {reach} {
+    global TRACK_TOP
+    dict for {key span} $reach {
+        lassign $key net x
+        lassign $span low high
+        rect m2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+        drop $net $x [expr {$low > $TRACK_TOP ? $low : $high}] m2
+    }
+}
+
+# Resistor units are spread over half the array by largest remainder, and that half is
+# mirrored about the middle, which gives each string its centroid there. A string with an
+# odd count takes the centre unit, so only one may have one.
+proc res_sequence {counts} {
+    set total 0
+    foreach {name count} $counts {incr total $count}
+    set centre {}
+    set half {}
+    foreach {name count} $counts {
+        if {$count % 2} {
+            if {$centre ne ""} {error "more than one string with an odd count: $centre and $name"}
+            set centre $name
+        }
+        dict set half $name [expr {$count / 2}]
+    }
+    set size [expr {$total / 2}]
+    set placed [dict create]
+    foreach {name count} $counts {dict set placed $name 0}
+    set sequence {}
+    for {set index 0} {$index < $size} {incr index} {
+        set best ""
+        set most -1e9
+        dict for {name want} $half {
+            set deficit [expr {double($want) * ($index + 1) / $size - [dict get $placed $name]}]
+            if {$deficit > $most && [dict get $placed $name] < $want} {
+                set most $deficit
+                set best $name
+            }
+        }
+        dict incr placed $best
+        lappend sequence $best
+    }
+    return [concat [lreverse $sequence] $centre $sequence]
+}
+
+# START
+load ladrem_core
+snap internal
+set CELLS [dict create]
+
+# HEIGHTS
+# The resistor units set the height of the substrate ring, the channel sits on top of it
+# and the nwell on top of the channel. The generator draws a unit 0.16 um short of its
+# length, plus a 2.13 um contact head at each end.
+set res_half [expr {($RES_L - 0.16) / 2.0 + 2.13}]
+set RES_Y [expr {$RING_BOTTOM + $res_half + 5.0}]
+set pad_top [expr {$RES_Y + $res_half}]
+set pad_bottom [expr {$RES_Y - $res_half}]
+set end_y [expr {$pad_top + 0.8 + 4 * 0.8}]
+set RING_TOP [expr {$end_y + 1.4}]
+set CHANNEL_BOTTOM [expr {$RING_TOP + 1.6}]
+set TRACK_TOP [expr {$CHANNEL_BOTTOM + ([llength $TRACKS] - 1) * $TRACK_PITCH}]
+set NWELL_BOTTOM [expr {$TRACK_TOP + 1.6}]
+
+# RESISTOR ARRAY
+# R_B1, R_PTAT (with its mid-tap) and R_B2 interleaved in one row with dummies at both
+# ends. Each string runs through its units in order of position, alternating ends, so its
+# links at the top and at the bottom never overlap and each string needs one track a side.
+set counts [list RB1 $RB1_UNITS RP $RPTAT_UNITS RB2 $RB2_UNITS]
+set sequence [res_sequence $counts]
+set sequence [concat [lrepeat $RES_DUMMIES DUMMY] $sequence [lrepeat $RES_DUMMIES DUMMY]]
+
+set position 0
+set strings [dict create RB1 {} RPU {} RPL {} RB2 {} DUMMY {}]
+set rp_count 0
+foreach name $sequence {
+    set x [expr {$RES_X0 + $position * $RES_PITCH}]
+    place $RES_DEVICE $x $RES_Y [list l $RES_L nx 1 guard 0]
+    # Units of R_PTAT go to its upper and lower halves as U L L U, so the halves share a centroid
+    if {$name eq "RP"} {
+        set name [expr {$rp_count % 4 == 1 || $rp_count % 4 == 2 ? "RPL" : "RPU"}]
+        incr rp_count
+    }
+    dict lappend strings $name $x
+    incr position
+}
+set res_right [expr {$RES_X0 + ($position - 1) * $RES_PITCH}]
+
+# Link tracks, one a string at each end of the array
+set link_index {RB1 0 RPU 1 RPL 2 RB2 3}
+proc link_y {side name} {
+    global pad_top pad_bottom link_index
+    set index [dict get $link_index $name]
+    if {$side eq "top"} {return [expr {$pad_top + 0.8 + $index * 0.8}]}
+    return [expr {$pad_bottom - 0.8 - $index * 0.8}]
+}
+
+proc opposite {side} {
+    return [expr {$side eq "top" ? "bottom" : "top"}]
+}
+
+proc res_link {name side x1 x2} {
+    global pad_top pad_bottom
+    set y [link_y $side $name]
+    foreach x [list $x1 $x2] {
+        rect m1 [expr {$x - 0.18}] [expr {$side eq "top" ? $pad_top : $pad_bottom}] [expr {$x + 0.18}] $y
+        via 1 $x $y
+    }
+    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# A string end goes to the ring for VSSA, or up past the link tracks into the channel
+proc res_end {x side net} {
+    global pad_top pad_bottom end_y RING_TOP RING_BOTTOM
+    set pad [expr {$side eq "top" ? $pad_top : $pad_bottom}]
+    if {$net eq "VSSA"} {
+        rect m1 [expr {$x - 0.18}] $pad [expr {$x + 0.18}] [expr {$side eq "top" ? $RING_TOP : $RING_BOTTOM}]
+    } else {
+        rect m1 [expr {$x - 0.18}] $pad [expr {$x + 0.18}] $end_y
+        drop $net $x $end_y
+    }
+}
+
+proc res_string {name units side first last} {
+    if {$first ne ""} {res_end [lindex $units 0] $side $first}
+    foreach x1 [lrange $units 0 end-1] x2 [lrange $units 1 end] {
+        set side [opposite $side]
+        res_link $name $side $x1 $x2
+    }
+    if {$last ne ""} {res_end [lindex $units end] [opposite $side] $last}
+}
+
+# The lower half of R_PTAT runs from right to left, so VHALF links the two rightmost units
+# of R_PTAT at the bottom.
+set upper [dict get $strings RPU]
+set lower [lreverse [dict get $strings RPL]]
+res_string RB1 [dict get $strings RB1] top NR VSSA
+res_string RPU $upper top VPTAT ""
+res_string RPL $lower bottom "" VSSA
+res_string RB2 [dict get $strings RB2] top VX RBOT
+foreach x [dict get $strings DUMMY] {
+    res_end $x top VSSA
+    res_end $x bottom VSSA
+}
+res_link RPL bottom [lindex $upper end] [lindex $lower 0]
+set tap_x [expr {([lindex $upper end] + [lindex $lower 0]) / 2.0}]
+set tap_y [link_y bottom RPL]
+
+# PTAT PAIR
+set PAIR_TRUNKS {ND2 -0.9 NG -0.3 NR 0.3 VSSA 0.9}
+set pair_rows [llength $PAIR_MAP]
+set pair_columns [string length [lindex $PAIR_MAP 0]]
+set pair_x0 [expr {$res_right + 5.5}]
+set pair_top_y [expr {$RING_TOP - 1.5 - $PAIR_W / 2.0 - 0.44}]
+set pair_y0 [expr {$pair_top_y - ($pair_rows + 1) * $PAIR_PITCH_Y}]
+set pair_reach [unit_array nfet_01v8 $PAIR_W $PAIR_L $PAIR_MAP $PAIR_LEGEND $pair_x0 $pair_y0 \
+    $PAIR_PITCH_X $PAIR_PITCH_Y $PAIR_TRUNKS VSSA $RING_TOP]
+set pair_right [expr {$pair_x0 + ($pair_columns + 1) * $PAIR_PITCH_X + $PAIR_L / 2.0 + 0.3}]
+set pair_bottom [expr {$pair_y0 - $PAIR_W / 2.0 - 0.13}]
+
+# MIM CAPACITORS
+# The top plate is reached on metal4 over the capacitor, the bottom plate through the
+# generator's own metal4 strip on the right. The generator puts the plate 0.73 um left of
+# the cell origin and that strip 0.67 um right of the plate.
+set cap_x [expr {$pair_x0 + 2.0}]
+set cap_top $pair_bottom
+set mim_drops {}
+foreach {name w l net} $MIMS {
+    set cap_y [expr {$cap_top - 2.0 - $l / 2.0 - 0.2}]
+    set x [expr {$cap_x + $w / 2.0 + 0.73}]
+    place cap_mim_m3_1 $x $cap_y [list w $w l $l]
+    lappend mim_drops [list $net [expr {$x - 0.73}] $cap_y]
+    lappend mim_drops [list VSSA [expr {$x + $w / 2.0 + 0.67}] $cap_y]
+    set cap_x [expr {$cap_x + $w + 4.0}]
+}
+
+# NFET ROW
+# Bottom-aligned on a VSSA rail, gates up towards the channel
+set tallest 0
+foreach {name model w l drain gate source} $NFETS {set tallest [expr {max($tallest, $w)}]}
+set row_base [expr {$RING_TOP - 2.0 - $tallest}]
+set rail_y [expr {$row_base - 0.8}]
+set cursor [expr {$pair_right + 2.0}]
+set nfet_pins {}
+foreach {name model w l drain gate source} $NFETS {
+    set x [expr {$cursor + $l / 2.0 + 1.0}]
+    set pins [mos $model $w $l $x [expr {$row_base + $w / 2.0}] top]
+    lappend nfet_pins [list $pins $drain $gate $source]
+    set right [expr {$x + $l / 2.0 + 0.3}]
+    if {$l < 0.9} {set right [expr {[lindex [dict get $pins G] 0] + 0.2}]}
+    set cursor [expr {max($right + 1.0, $cursor + $DEVICE_SLOT)}]
+}
+set nfet_right $cursor
+set RING_RIGHT [expr {$nfet_right + 1.5}]
+# The rail is a substrate tap too, which keeps every nfet within the latch-up distance,
+# and joins the last tap strip of the pair.
+set tap_strip [expr {$pair_x0 + ($pair_columns + 1.5) * $PAIR_PITCH_X}]
+box values [um [expr {$tap_strip - 0.085}]] [um [expr {$rail_y - 0.085}]] [um [expr {$RING_RIGHT - 0.5}]] [um [expr {$rail_y + 0.085}]]
+sky130::subconn_draw
+rect mcon [expr {$tap_strip + 0.5}] [expr {$rail_y - 0.085}] [expr {$RING_RIGHT - 0.5}] [expr {$rail_y + 0.085}]
+rect m1 [expr {$tap_strip - 0.2}] [expr {$rail_y - 0.2}] $RING_RIGHT [expr {$rail_y + 0.2}]
+
+# SUBSTRATE RING
+ring psub $RING_LEFT $RING_BOTTOM $RING_RIGHT $RING_TOP
+
+# PMOS MIRROR ARRAY
+set MIRROR_TRUNKS {NX1 -3.3 NX2 -2.7 NX3 -2.1 NXV -1.5 NXR -0.9 NXB -0.3 NXK 0.3 VCG 0.9 VPC 1.5 VPG 2.1 PB 2.7 VDDA 3.3}
+set mirror_rows [llength $MIRROR_MAP]
+set mirror_columns [string length [lindex $MIRROR_MAP 0]]
+set mirror_x0 [expr {$RING_LEFT + 1.5 + $MIRROR_L / 2.0 + 0.3}]
+set mirror_y0 [expr {$NWELL_BOTTOM + 2.0}]
+set mirror_reach [unit_array pfet_01v8_lvt $MIRROR_W $MIRROR_L $MIRROR_MAP $MIRROR_LEGEND $mirror_x0 $mirror_y0 \
+    $MIRROR_PITCH_X $MIRROR_PITCH_Y $MIRROR_TRUNKS VDDA]
+set mirror_right [expr {$mirror_x0 + ($mirror_columns + 1) * $MIRROR_PITCH_X + $MIRROR_L / 2.0 + 0.3}]
+set NWELL_TOP [expr {$mirror_y0 + ($mirror_rows + 1) * $MIRROR_PITCH_Y + $MIRROR_W / 2.0 + 0.5 + 1.2}]
+
+# PFET ROW
+# Top-aligned under the ring, sources on VDDA straight up to it, gates down
+set cursor [expr {$mirror_right + $PFET_OFFSET}]
+set pfet_pins {}
+set row_top [expr {$NWELL_TOP - 1.2}]
+foreach {name model w l drain gate source} $PFETS {
+    set x [expr {$cursor + $l / 2.0 + 1.0}]
+    set pins [mos $model $w $l $x [expr {$row_top - $w / 2.0}] bottom]
+    lappend pfet_pins [list $pins $drain $gate $source]
+    set right [expr {$x + $l / 2.0 + 0.3}]
+    if {$l < 0.9} {set right [expr {[lindex [dict get $pins G] 0] + 0.2}]}
+    set cursor [expr {max($right + 1.0, $cursor + $DEVICE_SLOT)}]
+}
+set NWELL_RIGHT [expr {$cursor + 1.5}]
+
+# NWELL RING
+ring nwell $RING_LEFT $NWELL_BOTTOM $NWELL_RIGHT $NWELL_TOP
+
+# WIRING
+# Trunks of both arrays
+drop_trunks $mirror_reach
+drop_trunks $pair_reach
+
+# Single devices: rail nets by metal1, the rest by drops
+proc wire_device {entry rail_net rail_y} {
+    lassign $entry pins drain gate source
+    foreach {pin net} [list D $drain S $source G $gate] {
+        lassign [dict get $pins $pin] x y
+        if {$net eq $rail_net} {
+            rect m1 [expr {$x - 0.115}] $rail_y [expr {$x + 0.115}] $y
+        } else {
+            drop $net $x $y
+        }
+    }
+}
+foreach entry $nfet_pins {wire_device $entry VSSA $rail_y}
+foreach entry $pfet_pins {wire_device $entry VDDA $NWELL_TOP}
+
+# Capacitor plates and the mid-tap over the other wiring on metal4
+foreach entry $mim_drops {
+    lassign $entry net x y
+    drop_high $net $x $y m4
+}
+drop_high VHALF $tap_x $tap_y m2
+
+# Rings to their tracks
+foreach x [list [expr {$RING_LEFT + 1.0}] [expr {$RING_RIGHT - 1.0}]] {
+    drop VSSA $x $RING_TOP
+}
+foreach x [list [expr {$RING_LEFT + 1.0}] [expr {$NWELL_RIGHT - 1.0}]] {
+    drop VDDA $x $NWELL_BOTTOM
+}
+
+tracks 0.5
+
+# PORTS
+set index 1
+foreach net $PORTS {
+    switch $net {
+        VDDA {set x $RING_LEFT; set y [expr {($NWELL_BOTTOM + $NWELL_TOP) / 2.0}]; set layer m1}
+        VSSA {set x $RING_LEFT; set y [expr {($RING_BOTTOM + $RING_TOP) / 2.0}]; set layer m1}
+        default {set x 0.5; set y [track_y $net]; set layer m3}
+    }
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c $layer
+    port make $index
+    incr index
+}
+
+# OUTPUT
+select top cell
+lassign [box values] left bottom right top
+puts [format "ladrem_core: %.2f x %.2f um" [expr {($right - $left) / 200.0}] [expr {($top - $bottom) / 200.0}]]
+file mkdir build/layout
+gds write build/layout/ladrem_core.gds
+quit -noprompt
