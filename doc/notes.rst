@@ -116,7 +116,12 @@ was met on the first cut of the drawing and is fixed in the script.
 * **The pair and the nfet row were out of latch-up reach.** Magic flagged 62 places where an
   n-diffusion lay more than 15 um from a substrate tap, inside the 5 by 5 pair array and on the
   20 um tall nfets (same DRC run). Tap strips run between the pair's columns, and the VSSA rail
-  under the nfet row is a tap.
+  under the nfet row is a tap. The mirror array has n-tap strips in the same way, since with
+  units 4 um wide its middle rows would be out of reach too (Magic DRC of a trial drawing).
+* **The tap strips clashed with the rings.** Run out to the ring's centre line, an n-tap strip
+  came within 0.065 um of the nwell edge (diff/tap.10, 28 places), and shortened, its contacts
+  came within 0.17 um of the ring's (licon.2, in both Magic and KLayout). The strips' diffusion and
+  local interconnect now end on the ring's centre line, and their contacts 0.5 um short of it.
 * **The rail's tap stopped short of the pair's last tap strip.** The two taps were 0.1 um apart,
   which broke the diffusion and local interconnect spacing (second DRC run). The rail's tap now
   starts on that strip.

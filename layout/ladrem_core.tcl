@@ -107,9 +107,9 @@ set RING_LEFT 2.0
 set RING_BOTTOM 2.0
 set RES_PITCH 1.6
 set RES_X0 4.5
-set PAIR_PITCH_X [expr {$PAIR_L + 3.0}]           ;# room for a substrate tap between columns
+set PAIR_PITCH_X [expr {$PAIR_L + 3.0}]           ;# room for a tap strip between columns
 set PAIR_PITCH_Y [expr {$PAIR_W + 1.4}]
-set MIRROR_PITCH_X [expr {$MIRROR_L + 1.6}]
+set MIRROR_PITCH_X [expr {$MIRROR_L + 3.0}]
 set MIRROR_PITCH_Y [expr {$MIRROR_W + 1.2}]
 set TRACK_PITCH 0.7
 set DEVICE_SLOT 3.2
@@ -260,19 +260,26 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
+# A tap strip of the kind's diffusion from the far end of an array to the ring, drawn as the
+# kit's subconn_draw draws a tap. Its contacts stop short of the ring's own.
+proc tap_strip {kind x far ring_y} {
+    set toward [expr {$ring_y > $far ? 1 : -1}]
+    rect ${kind}sc [expr {$x - 0.085}] $far [expr {$x + 0.085}] [expr {$ring_y - $toward * 0.5}]
+    rect li [expr {$x - 0.085}] [expr {$far - $toward * 0.08}] [expr {$x + 0.085}] $ring_y
+    rect ${kind}sd [expr {$x - 0.205}] [expr {$far - $toward * 0.2}] [expr {$x + 0.205}] $ring_y
+}
+
 # Unit array with a ring of dummies. Each unit's drain, gate and source go to vertical
 # metal2 trunks over its column, one trunk a net, and the trunks drop into the channel.
 # Trunk order keeps drains left of sources, so the two metal1 stubs of a unit never meet.
-proc unit_array {model w l map legend x0 y0 pitch_x pitch_y trunks dummy_net {tap_top ""}} {
+proc unit_array {model w l map legend x0 y0 pitch_x pitch_y trunks dummy_net ring_y} {
     set rows [llength $map]
     set columns [string length [lindex $map 0]]
-    # Substrate taps between the columns, up to the ring, for the latch-up distance
-    if {$tap_top ne ""} {
-        for {set column -1} {$column <= $columns + 1} {incr column} {
-            set x [expr {$x0 + ($column + 0.5) * $pitch_x}]
-            box values [um [expr {$x - 0.085}]] [um [expr {$y0 - $w / 2.0}]] [um [expr {$x + 0.085}]] [um $tap_top]
-            sky130::subconn_draw
-        }
+    # Tap strips between the columns, out to the ring, for the latch-up distance
+    set top_row [expr {$y0 + ($rows + 1) * $pitch_y}]
+    set far [expr {$ring_y > $y0 ? $y0 - $w / 2.0 : $top_row + $w / 2.0}]
+    for {set column -1} {$column <= $columns + 1} {incr column} {
+        tap_strip [expr {$dummy_net eq "VDDA" ? "n" : "p"}] [expr {$x0 + ($column + 0.5) * $pitch_x}] $far $ring_y
     }
     set edge [expr {$l / 2.0 + 0.145}]
     set reach [dict create]
@@ -447,20 +454,21 @@ proc res_string {name units side first last} {
 }
 
 # The lower half of R_PTAT runs from right to left, so VHALF links the two rightmost units
-# of R_PTAT at the bottom.
+# of R_PTAT, on the side where the upper half ends.
 set upper [dict get $strings RPU]
 set lower [lreverse [dict get $strings RPL]]
+set tap_side [expr {[llength $upper] % 2 ? "bottom" : "top"}]
 res_string RB1 [dict get $strings RB1] top NR VSSA
 res_string RPU $upper top VPTAT ""
-res_string RPL $lower bottom "" VSSA
+res_string RPL $lower $tap_side "" VSSA
 res_string RB2 [dict get $strings RB2] top VX RBOT
 foreach x [dict get $strings DUMMY] {
     res_end $x top VSSA
     res_end $x bottom VSSA
 }
-res_link RPL bottom [lindex $upper end] [lindex $lower 0]
+res_link RPL $tap_side [lindex $upper end] [lindex $lower 0]
 set tap_x [expr {([lindex $upper end] + [lindex $lower 0]) / 2.0}]
-set tap_y [link_y bottom RPL]
+set tap_y [link_y $tap_side RPL]
 
 # PTAT PAIR
 set PAIR_TRUNKS {ND2 -0.9 NG -0.3 NR 0.3 VSSA 0.9}
@@ -523,12 +531,12 @@ ring psub $RING_LEFT $RING_BOTTOM $RING_RIGHT $RING_TOP
 set MIRROR_TRUNKS {NX1 -3.3 NX2 -2.7 NX3 -2.1 NXV -1.5 NXR -0.9 NXB -0.3 NXK 0.3 VCG 0.9 VPC 1.5 VPG 2.1 PB 2.7 VDDA 3.3}
 set mirror_rows [llength $MIRROR_MAP]
 set mirror_columns [string length [lindex $MIRROR_MAP 0]]
-set mirror_x0 [expr {$RING_LEFT + 1.5 + $MIRROR_L / 2.0 + 0.3}]
-set mirror_y0 [expr {$NWELL_BOTTOM + 2.0}]
-set mirror_reach [unit_array pfet_01v8_lvt $MIRROR_W $MIRROR_L $MIRROR_MAP $MIRROR_LEGEND $mirror_x0 $mirror_y0 \
-    $MIRROR_PITCH_X $MIRROR_PITCH_Y $MIRROR_TRUNKS VDDA]
-set mirror_right [expr {$mirror_x0 + ($mirror_columns + 1) * $MIRROR_PITCH_X + $MIRROR_L / 2.0 + 0.3}]
+set mirror_x0 [expr {$RING_LEFT + 1.0 + $MIRROR_PITCH_X / 2.0}]
+set mirror_y0 [expr {$NWELL_BOTTOM + 1.5 + $MIRROR_W / 2.0}]
 set NWELL_TOP [expr {$mirror_y0 + ($mirror_rows + 1) * $MIRROR_PITCH_Y + $MIRROR_W / 2.0 + 0.5 + 1.2}]
+set mirror_reach [unit_array pfet_01v8_lvt $MIRROR_W $MIRROR_L $MIRROR_MAP $MIRROR_LEGEND $mirror_x0 $mirror_y0 \
+    $MIRROR_PITCH_X $MIRROR_PITCH_Y $MIRROR_TRUNKS VDDA $NWELL_TOP]
+set mirror_right [expr {$mirror_x0 + ($mirror_columns + 1) * $MIRROR_PITCH_X + $MIRROR_L / 2.0 + 0.3}]
 
 # PFET ROW
 # Top-aligned under the ring, sources on VDDA straight up to it, gates down
