@@ -176,6 +176,23 @@ proc mos {model w l x y side} {
     return [dict create D [list [expr {$x - $edge}] $y] S [list [expr {$x + $edge}] $y] G [list $gate_x $gate_y]]
 }
 
+# A row of single devices from x on, their channels aligned on one edge: the bottom edge
+# with gate contacts up, or the top edge with gate contacts down. Returns the pins of each
+# device with its nets, and the right end of the row.
+proc device_row {devices x edge side} {
+    global DEVICE_SLOT
+    set pins {}
+    foreach {name model w l drain gate source} $devices {
+        set centre [expr {$x + $l / 2.0 + 1.0}]
+        set y [expr {$side eq "top" ? $edge + $w / 2.0 : $edge - $w / 2.0}]
+        set device [mos $model $w $l $centre $y $side]
+        lappend pins [list $device $drain $gate $source]
+        set right [expr {$l < 0.9 ? [lindex [dict get $device G] 0] + 0.2 : $centre + $l / 2.0 + 0.3}]
+        set x [expr {max($right + 1.0, $x + $DEVICE_SLOT)}]
+    }
+    return [list $pins $x]
+}
+
 # CHANNEL
 # Every net between the blocks runs on one metal3 track. A pin reaches its track by a drop:
 # a metal2 line (metal4 over the MIMs and the resistors) from the pin to the track, with a
@@ -260,13 +277,12 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
-# A tap strip of the kind's diffusion from the far end of an array to the ring, drawn as the
-# kit's subconn_draw draws a tap. Its contacts stop short of the ring's own.
-proc tap_strip {kind x far ring_y} {
-    set toward [expr {$ring_y > $far ? 1 : -1}]
-    rect ${kind}sc [expr {$x - 0.085}] $far [expr {$x + 0.085}] [expr {$ring_y - $toward * 0.5}]
-    rect li [expr {$x - 0.085}] [expr {$far - $toward * 0.08}] [expr {$x + 0.085}] $ring_y
-    rect ${kind}sd [expr {$x - 0.205}] [expr {$far - $toward * 0.2}] [expr {$x + 0.205}] $ring_y
+# A tap strip of the kind's diffusion from the bottom of an array up to the ring, drawn as
+# the kit's subconn_draw draws a tap. Its contacts stop short of the ring's own.
+proc tap_strip {kind x bottom ring_y} {
+    rect ${kind}sc [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] [expr {$ring_y - 0.5}]
+    rect li [expr {$x - 0.085}] [expr {$bottom - 0.08}] [expr {$x + 0.085}] $ring_y
+    rect ${kind}sd [expr {$x - 0.205}] [expr {$bottom - 0.2}] [expr {$x + 0.205}] $ring_y
 }
 
 # Unit array with a ring of dummies. Each unit's drain, gate and source go to vertical
@@ -275,11 +291,10 @@ proc tap_strip {kind x far ring_y} {
 proc unit_array {model w l map legend x0 y0 pitch_x pitch_y trunks dummy_net ring_y} {
     set rows [llength $map]
     set columns [string length [lindex $map 0]]
-    # Tap strips between the columns, out to the ring, for the latch-up distance
-    set top_row [expr {$y0 + ($rows + 1) * $pitch_y}]
-    set far [expr {$ring_y > $y0 ? $y0 - $w / 2.0 : $top_row + $w / 2.0}]
+    # Tap strips between the columns, up to the ring, for the latch-up distance
     for {set column -1} {$column <= $columns + 1} {incr column} {
-        tap_strip [expr {$dummy_net eq "VDDA" ? "n" : "p"}] [expr {$x0 + ($column + 0.5) * $pitch_x}] $far $ring_y
+        set x [expr {$x0 + ($column + 0.5) * $pitch_x}]
+        tap_strip [expr {$dummy_net eq "VDDA" ? "n" : "p"}] $x [expr {$y0 - $w / 2.0}] $ring_y
     }
     set edge [expr {$l / 2.0 + 0.145}]
     set reach [dict create]
@@ -504,25 +519,16 @@ set tallest 0
 foreach {name model w l drain gate source} $NFETS {set tallest [expr {max($tallest, $w)}]}
 set row_base [expr {$RING_TOP - 2.0 - $tallest}]
 set rail_y [expr {$row_base - 0.8}]
-set cursor [expr {$pair_right + 2.0}]
-set nfet_pins {}
-foreach {name model w l drain gate source} $NFETS {
-    set x [expr {$cursor + $l / 2.0 + 1.0}]
-    set pins [mos $model $w $l $x [expr {$row_base + $w / 2.0}] top]
-    lappend nfet_pins [list $pins $drain $gate $source]
-    set right [expr {$x + $l / 2.0 + 0.3}]
-    if {$l < 0.9} {set right [expr {[lindex [dict get $pins G] 0] + 0.2}]}
-    set cursor [expr {max($right + 1.0, $cursor + $DEVICE_SLOT)}]
-}
-set nfet_right $cursor
+lassign [device_row $NFETS [expr {$pair_right + 2.0}] $row_base top] nfet_pins nfet_right
 set RING_RIGHT [expr {$nfet_right + 1.5}]
+
 # The rail is a substrate tap too, which keeps every nfet within the latch-up distance,
 # and joins the last tap strip of the pair.
-set tap_strip [expr {$pair_x0 + ($pair_columns + 1.5) * $PAIR_PITCH_X}]
-box values [um [expr {$tap_strip - 0.085}]] [um [expr {$rail_y - 0.085}]] [um [expr {$RING_RIGHT - 0.5}]] [um [expr {$rail_y + 0.085}]]
+set last_strip [expr {$pair_x0 + ($pair_columns + 1.5) * $PAIR_PITCH_X}]
+box values [um [expr {$last_strip - 0.085}]] [um [expr {$rail_y - 0.085}]] [um [expr {$RING_RIGHT - 0.5}]] [um [expr {$rail_y + 0.085}]]
 sky130::subconn_draw
-rect mcon [expr {$tap_strip + 0.5}] [expr {$rail_y - 0.085}] [expr {$RING_RIGHT - 0.5}] [expr {$rail_y + 0.085}]
-rect m1 [expr {$tap_strip - 0.2}] [expr {$rail_y - 0.2}] $RING_RIGHT [expr {$rail_y + 0.2}]
+rect mcon [expr {$last_strip + 0.5}] [expr {$rail_y - 0.085}] [expr {$RING_RIGHT - 0.5}] [expr {$rail_y + 0.085}]
+rect m1 [expr {$last_strip - 0.2}] [expr {$rail_y - 0.2}] $RING_RIGHT [expr {$rail_y + 0.2}]
 
 # SUBSTRATE RING
 ring psub $RING_LEFT $RING_BOTTOM $RING_RIGHT $RING_TOP
@@ -540,18 +546,8 @@ set mirror_right [expr {$mirror_x0 + ($mirror_columns + 1) * $MIRROR_PITCH_X + $
 
 # PFET ROW
 # Top-aligned under the ring, sources on VDDA straight up to it, gates down
-set cursor [expr {$mirror_right + $PFET_OFFSET}]
-set pfet_pins {}
-set row_top [expr {$NWELL_TOP - 1.2}]
-foreach {name model w l drain gate source} $PFETS {
-    set x [expr {$cursor + $l / 2.0 + 1.0}]
-    set pins [mos $model $w $l $x [expr {$row_top - $w / 2.0}] bottom]
-    lappend pfet_pins [list $pins $drain $gate $source]
-    set right [expr {$x + $l / 2.0 + 0.3}]
-    if {$l < 0.9} {set right [expr {[lindex [dict get $pins G] 0] + 0.2}]}
-    set cursor [expr {max($right + 1.0, $cursor + $DEVICE_SLOT)}]
-}
-set NWELL_RIGHT [expr {$cursor + 1.5}]
+lassign [device_row $PFETS [expr {$mirror_right + $PFET_OFFSET}] [expr {$NWELL_TOP - 1.2}] bottom] pfet_pins pfet_right
+set NWELL_RIGHT [expr {$pfet_right + 1.5}]
 
 # NWELL RING
 ring nwell $RING_LEFT $NWELL_BOTTOM $NWELL_RIGHT $NWELL_TOP
