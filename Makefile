@@ -2,6 +2,7 @@ PYTHON ?= python3
 BUILD := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ptat_gen ctat_gen mirror_bank ramp_switch ramp_cap comparator tap_select enable_latch
+DESCRIBED := ptat_gen ctat_gen mirror_bank comparator tap_select
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 SIGNOFF_CONFIG := signoff/ladrem.toml
@@ -19,12 +20,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # SCHEMATICS FROM THEIR DESCRIPTIONS
+# The other leaves are drawn in xschem, and their .sch files are the source
 schematics:
-	for cell in $(CELLS); do $(PYTHON) xschem/$$cell.py || exit 1; done
+	for cell in $(DESCRIBED); do $(PYTHON) xschem/$$cell.py || exit 1; done
 
 check-schematics:
 	@mkdir -p $(BUILD)/schematics
-	for cell in $(CELLS); do $(PYTHON) xschem/$$cell.py --out $(BUILD)/schematics || exit 1; \
+	for cell in $(DESCRIBED); do $(PYTHON) xschem/$$cell.py --out $(BUILD)/schematics || exit 1; \
 	  cmp xschem/$$cell.sch $(BUILD)/schematics/$$cell.sch || { echo "xschem/$$cell.sch is stale: run make schematics"; exit 1; }; done
 
 # MEASUREMENT CODE

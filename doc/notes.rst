@@ -133,3 +133,30 @@ was met on the first cut of the drawing and is fixed in the script.
   3.5 um right of the mirror array.
 
 LVS matched at the first extraction, 156 devices and 11 ports, and no LVS error was met.
+
+Schematics
+----------
+
+enable_latch, ramp_switch and ramp_cap are drawn by hand in xschem. These traps were met while
+drawing them and comparing them with the netlists typed out before.
+
+* **A pin that lands on a wire joins its net.** xschem connects a wire end, pin or label that
+  touches a wire anywhere along its length, not only at its ends, so a device dropped onto a passing
+  wire is connected without a warning (scratch schematic with a resistor on the middle of a wire).
+  Every drawing is therefore compared with Netgen against its previous netlist.
+* **Netgen compares connections only.** Between two xschem netlists without models the kit devices
+  are black boxes, so W and L are not compared, parallel units are merged (the 32 MIM units of
+  ramp_cap became one device on each side), and ports are matched by name rather than by position
+  (Netgen comparison of the drawn leaves). The .subckt port order follows the order of the pin
+  instances in the .sch file and sets how the cell is instantiated, so the port order and the
+  parameters are compared separately, as in the run record of the drawn leaves.
+* **The kit's junction expressions are exact.** The symbols give nrd = nrs = 0.29/W, where the
+  description helper rounded it to four digits. In enable_latch this moved the tt conversion error
+  from -1.1786 to -1.1787 LSB (convert bench, tt, schematic), and the rounded values written back
+  restore -1.1786.
+* **The rendered picture was a fixed window without text.** ``xschem --svg --plotfile`` writes the
+  default 1000 by 700 window, not the whole drawing. ImageMagick's own SVG reader stops at the
+  first text unless a font is named, so texts and most wires were missing, and it gives up on a
+  drawing as large as enable_latch ("vector graphics nested too deeply"). We print with
+  ``--command "xschem print svg FILE W H X1 Y1 X2 Y2"``, convert with ``-font DejaVu-Sans``, and
+  render a large drawing in tiles joined by ``convert``.

@@ -1,0 +1,136 @@
+Leaf schematics drawn in xschem
+===============================
+
+enable_latch, ramp_switch and ramp_cap are drawn by hand in xschem, and their .sch files are the
+source. Each new netlist was compared with the one that the cell's Python description typed out
+before, which is the version on main.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Netgen
+     - Parameter differences
+   * - enable_latch
+     - 30 MOS, 5 wire capacitors
+     - Circuits match uniquely, 35 devices, 20 nets
+     - nrd and nrs, at most 1.1e-4 relative
+   * - ramp_switch
+     - 5 MOS
+     - Circuits match uniquely, 5 devices, 6 nets
+     - nrd and nrs, at most 3.4e-5 relative
+   * - ramp_cap
+     - 32 MIM units
+     - Circuits match uniquely, 32 units merged into one on both sides, 2 nets
+     - none
+
+Device names, nodes, models and the .subckt port order are the same in both netlists. The only
+names that changed are those of the capacitor units, C1 to C32 before and C[31] to C[0] now, because
+ramp_cap is one instance array. W, L, nf, ad, as, pd, ps and mult are equal on every device.
+
+The MOS instances keep the kit symbols' junction expressions, which give nrd = nrs = 0.29/W
+exactly. The description helper rounded that to four digits (0.6905 against 0.690476 at
+W = 0.42 um), and that rounding is the whole difference.
+
+Commands
+--------
+
+Old netlists from main, new ones from the Makefile:
+
+.. code-block:: sh
+
+   mkdir -p build/compare/old build/compare/lvs
+   for cell in enable_latch ramp_switch ramp_cap; do
+     git show main:xschem/$cell.sch > build/compare/old/$cell.sch
+     xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --tcl 'set undo_type memory' \
+       -o $PWD/build/compare/old build/compare/old/$cell.sch
+   done
+   make netlists
+
+Netgen, with the .subckt lines restored as for the core schematic, and the port order, which Netgen
+does not check:
+
+.. code-block:: sh
+
+   for cell in enable_latch ramp_switch ramp_cap; do
+     lvs=build/compare/lvs/$cell
+     sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/compare/old/$cell.spice > $lvs.old.spice
+     sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/xschem/$cell.spice > $lvs.new.spice
+     netgen -batch lvs "$lvs.old.spice $cell" "$lvs.new.spice $cell" \
+       $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl $lvs.out > $lvs.log
+     grep 'Final result' $lvs.out
+     diff <(grep '^\.subckt' $lvs.old.spice) <(grep '^\.subckt' $lvs.new.spice) && echo "$cell ports equal"
+   done
+
+Netgen treats the kit devices as black boxes here, so it compares connections only. The parameters
+were compared by evaluating each device line, the kit's expressions included:
+
+.. code-block:: sh
+
+   cat > build/compare/params.py <<'EOF'
+   import re, sys
+
+   def devices(path):
+       text = open(path).read().replace("\n+", " ")
+       for line in text.splitlines():
+           if line[:1] in "XC":
+               params = dict(re.findall(r"(\w+)=('[^']*'|\S+)", line))
+               scope = {k: float(params[k]) for k in ("W", "L", "nf") if k in params}
+               values = {k: eval(v.strip("'"), {"int": int}, scope) if v[0] == "'" else v for k, v in params.items()}
+               words = line.split("=")[0].split()[:-1]
+               yield words[0], tuple(words[1:]), values
+
+   old, new = (sorted(devices(path)) for path in sys.argv[1:3])
+   print(len(old), "against", len(new), "devices")
+   print("names", "equal" if [d[0] for d in old] == [d[0] for d in new] else "differ")
+   print("nodes, models and values", "equal" if sorted(d[1] for d in old) == sorted(d[1] for d in new) else "differ")
+   for key in "W L nf ad as pd ps nrd nrs mult MF".split():
+       pairs = [(float(a[2][key]), float(b[2][key])) for a, b in zip(old, new) if key in a[2]]
+       if pairs:
+           worst = max(abs(a - b) / abs(a) for a, b in pairs)
+           print(f"{key}: largest relative difference {worst if worst > 1e-12 else 0:.2g} over {len(pairs)}")
+   EOF
+   for cell in enable_latch ramp_switch ramp_cap; do
+     python3 build/compare/params.py build/compare/old/$cell.spice build/xschem/$cell.spice
+   done
+
+Sign-off after the change
+-------------------------
+
+``make netlists`` builds all eight leaves and ``make check-schematics`` passes on the five cells
+that still have descriptions.
+
+``signoff run signoff/ladrem_core.toml`` passes, with LVS of the drawn core against the schematic at
+156 devices and 11 ports, and vptat_ceiling at 0.480926 V (fast, 120 C), the same as with the
+ramp_switch netlist from main.
+
+The convert bench at tt was run on the new netlists and, for reference, on the netlists from main
+copied into build/xschem (with ``--out build/signoff/sch-convert-old``):
+
+.. code-block:: sh
+
+   signoff sim signoff/ladrem.toml convert --corner tt --out build/signoff/sch-convert -j 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlists
+     - error_lsb
+     - analog_error_lsb
+     - idle_na
+     - supply_ua
+   * - main
+     - -1.1786
+     - -0.17863
+     - 0.63679
+     - 2.3165
+   * - drawn
+     - -1.1787
+     - -0.17872
+     - 0.63679
+     - 2.3165
+
+Every other figure of the bench is the same. The 9e-5 LSB in the analog error comes from
+enable_latch alone. With the rounded nrd and nrs written back into its new netlist the bench gives
+-1.1786 again, and the drawn ramp_switch and ramp_cap leave the figures unchanged.
