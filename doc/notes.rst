@@ -54,9 +54,24 @@ Benches
 * **The drift bench's second conversion overlapped the first.** At slow and 120 C the V_PTAT/2
   conversion ran past the second SEN at 60 us, SEN held EN high, and d came out as -4000 counts. The
   second SEN now rises at 90 us, and the measurement fails if the first EN fall is not before it.
-* **The comparator bends the ramp when hot.** With its RAMP input attached, the upper half of the
-  ramp runs 0.15% faster than the lower half at fast and 120 C, against 0.01% without it (scratch
-  ramp run, schematic). This enters the calibrated code as 1.3 counts at fast and is still open.
+* **The comparator bent the ramp when hot.** With the first cut's RAMP input attached, the upper half
+  of the ramp ran 0.15% faster than the lower half at fast and 120 C, against 0.01% without it
+  (scratch ramp run, schematic), which entered the calibrated code as 1.3 counts. The RAMP half of
+  the pfet_01v8_lvt pair ran in triode over the lower part of the ramp (see Comparator). With the
+  pfet_01v8 pair, 2 t_half − t_full of the ramp itself is 0.10 count at fast and 120 C, against
+  −0.06 count with the RAMP input buffered and 1.29 counts with the first cut (scratch pair runs,
+  fast, schematic, 5 ns maximum step).
+* **The default time step moved the trip.** The convert bench's transient sets no maximum step, so
+  ngspice steps up to the 100 ns print step. With the default chgtol of 1e-14 C the step control
+  also ignores every node of the comparator and the latch, whose charges are a few fC. A step that
+  spans the trip can land on the tripped solution, and EN then falls up to 90 ns away from the true
+  trip, by an amount that depends on where the steps happen to fall. The first cut's −1.81 LSB at
+  slow is this error. Its analog error is +0.21 LSB with either a 10 ns maximum step or chgtol =
+  1e-16, which agree. The present design reads −0.95 LSB at slow as the bench stands, −0.03 LSB
+  with either setting, and from −2.22 to +1.02 LSB with print steps of 90 to 110 ns (convert bench,
+  slow, schematic). The drift bench's 20 ns maximum step shifts its offsets by up to 0.6 count.
+  chgtol = 1e-16 roughly doubles the 7 s of a convert run and is not set in the benches yet, so
+  their calibration figures still carry this error.
 
 Comparator
 ----------
@@ -65,17 +80,48 @@ Comparator
   moves with the common mode, so the delay was 394 ns at VTH = 0.15 V and 662 ns at 0.5 V (scratch
   comparator bench, tt, schematic). A small nfet from OUT1 to OUT2 holds OUT1 near its trip level
   until the crossing and is off after it.
-* **A long pair dragged VTH.** The tail moves at half the ramp's slope and pulls VTH through the
-  pair's gate capacitance. With L = 10 um this shifted VTH by 0.6 mV behind 1.5 Mohm. L = 4.2 um
-  halves it, and the rest is about 0.2 mV per Mohm at 27 C. The V_PTAT tap has about four times the
-  impedance of the V_PTAT/2 tap, so the shift differs between the two calibration conversions and
-  is still open at the slow and fast corners.
-* **A short second stage drifted.** MNGAIN at L = 0.3 to 0.5 um moved the offset by 0.1 to 0.4 mV
-  over temperature. L = 1.2 um tracks the mirror.
+* **The low-Vt input pair ran in triode.** With pfet_01v8_lvt the pair's source sat only 0.43 V
+  above its gate at fast and 120 C, below the level at which the clamp holds OUT1, so the RAMP half
+  stayed in triode over the lower part of the ramp. Its gate capacitance changed as it left triode,
+  which bent the ramp, and the delays at the two thresholds were 238 and 178 ns (scratch comparator
+  bench, fast, schematic, 2 ns maximum step). The calibrated analog error was −3.43 LSB at fast
+  (convert bench, fast, schematic, 2 ns maximum step). A pfet_01v8 pair of 8 by 2 um sits 0.85 to
+  1.2 V above its gate and stays saturated from RAMP = 0 at every corner. Its tail source keeps
+  0.13 V at slow, −40 C, 1.62 V with VTH = 0.30 V and 30% more bias, which is enough because
+  V_PTAT ≤ 0.5 V at 120 C bounds VTH to 0.30 V at −40 C.
+* **A long pair dragged VTH.** The tail follows RAMP and pulls VTH through the pair's gate
+  capacitance, 100 to 190 pA near the crossing. With L = 10 um this shifted VTH by 0.6 mV. R_PTAT
+  is fed from a current source, so the V_PTAT tap sees all 38 units and the V_PTAT/2 tap 19 of them.
+  Equal pin currents at the two crossings therefore drag the taps in the ratio 2:1, which cancels
+  in 2 N_half − N_full, and tap_select keeps equal switches in both paths. The first cut's pin
+  currents differed between the crossings because of the triode pair. With the pfet_01v8 pair the
+  drag and ramp-load term stays within −0.15 LSB over the corner sweep below (scratch comparator
+  bench, schematic).
+* **A short second stage drifted.** In the first cut MNGAIN at L = 0.3 to 0.5 um moved the offset by
+  0.1 to 0.4 mV over temperature, and L = 1.2 um was chosen to track the mirror. The second stage
+  now trips well past balance (next entry), so its own drift reaches the input divided by the first
+  stage's gain.
+* **The trip stalled when MNGAIN was weak.** With MNGAIN sinking less than its load at OUT1 = MIRROR,
+  OUT2 started to rise before the pair reached balance. The clamp then let go while the pair still
+  pushed current into OUT1, OUT1 rose again and pulled OUT2 back, and the trip stalled. At 120 C
+  this added 70 ns, so the delay was 192 ns at 27 C and 266 ns at 120 C, and the drift row read
+  −2.49 LSB (scratch comparator bench and drift bench with chgtol = 1e-16, tt, schematic). MNGAIN is
+  now 2.4 by 0.6 um at 200 nA, whose V_GS is 33 to 71 mV below the mirror's at tt, 27 C and at ss
+  and ff at −40 and 120 C, and the delay at tt is 208, 219 and 233 ns at −40, 27 and 120 C.
+* **The ratioed inverter stalled at the latch threshold.** With the stronger second stage, the first
+  inverter, ratioed against one PBIAS unit, left OUT3 near mid-rail for up to 50 ns, and its
+  pull-ups kicked PBIAS through their gate-drain capacitance. The two calibration conversions then
+  tripped 50 ns apart at tt, 120 C, 1.62 V with 30% more bias, −2.0 LSB (scratch comparator bench,
+  schematic). A CMOS inverter on OUT2 has neither problem. Over 96 cases (three corners at −40, 27
+  and 120 C, 1.62 and 1.98 V, VTH from 0.24 to 0.51 V, bias ±30%) the calibrated error from the
+  comparator, the tap and the ramp's load is then within 0.23 LSB.
 * **Unequal pfet units mirrored badly.** A 0.5 um wide diode against a 7.5 um tail gave a tenth of
   the intended current, so every bias device is the same unit.
-* **A pull-up fed from the output latched CMP high at start-up.** It was removed. CMP still pulses
-  high for about 150 ns some 2 us after EN rises, inside the SEN window where the latch ignores it.
+* **A pull-up fed from the output latched CMP high at start-up.** It was removed. A pfet from OUT3
+  back to OUT2 latched the same way when EN rose at fast and 120 C and drew 19 uA (scratch
+  comparator bench, schematic), so the comparator has no positive feedback. The first cut's CMP
+  pulse about 2 us after EN rises is gone with the CMOS inverter (scratch pair runs, slow and fast,
+  schematic).
 
 Small cells
 -----------

@@ -1,0 +1,211 @@
+Calibration row
+===============
+
+The row holds the convert bench's error_lsb within ±2 LSB at tt, slow and fast. The figure is the
+analog error of the calibrated code with one count of quantisation added to its magnitude, so the
+analog error must stay under 1 LSB. Attempt 1 is the first cut, recorded in "First cut on the
+schematic". Every figure below is from the schematic with estimated wire loads.
+
+Attempt 2
+---------
+
+The comparator was reworked and tap_select was left as it was. The changes, with the failures
+that led to them, are in the design notes under Comparator.
+
+* The input pair is pfet_01v8, 8 by 2 um, instead of pfet_01v8_lvt, 24 by 4.2 um. It stays
+  saturated from RAMP = 0 at every corner, so the ramp stays straight and the delay no longer
+  depends on VTH.
+* The tail carries 900 nA and the second stage 200 nA, twice the first cut's currents.
+* MNGAIN is 2.4 by 0.6 um, strong enough that OUT2 rises only past the pair's balance.
+* A CMOS inverter replaces the ratioed one, and the output has no positive feedback.
+
+The runs:
+
+.. code-block:: sh
+
+   signoff sim signoff/ladrem.toml convert --corner tt --out build/signoff/cmp-convert2t -j 1
+   signoff sim signoff/ladrem.toml convert --corner slow,fast --out build/signoff/cmp-convert2 -j 2
+   signoff sim signoff/ladrem.toml drift --corner tt,slow --out build/signoff/cmp-drift2 -j 2
+   signoff sim signoff/ladrem.toml drift --corner fast --out build/signoff/cmp-drift2 -j 1
+
+The bench's own time step moves the trip by up to 90 ns (design notes, Benches). To separate the
+design from that error, each generated convert deck was also run with ``chgtol=1e-16`` added to
+its ``.option`` line, by ``ngspice -b run.sp`` beside the generated ``cells.spice``, and measured
+by ``SIGNOFF_DIR=<folder> SIGNOFF_VDD=<vdd> python3 -m ladrem.convert``. The drift decks were rerun
+the same way, with the option in their header, and measured by the bench's own pair and figure
+functions. For the present design a 10 ns maximum step gives the same figures within 0.002 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - error_lsb as run
+     - Analog error as run
+     - Analog error, chgtol 1e-16
+     - First cut, chgtol 1e-16
+   * - tt
+     - 1.063
+     - 0.063
+     - −0.107
+     - −0.225
+   * - slow
+     - −1.953
+     - −0.953
+     - −0.026
+     - +0.212
+   * - fast
+     - −1.150
+     - −0.150
+     - −0.151
+     - −3.373
+
+The row is met at all three corners. As the bench stands, slow has no margin, and the −0.95 LSB
+there is the step error, since the same deck reads −0.03 LSB with either finer setting. The same
+decks with their print step changed to 90, 95 and 110 ns (which is also their maximum step) give
+analog errors of −0.01, −0.18 and −1.18 LSB at tt, −2.22, −0.04 and +1.02 LSB at slow, and −0.15
+LSB each at fast, so as the bench stands its figure at tt and slow depends on where the steps fall.
+
+Other rows on the same netlist
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+     - Run
+   * - conversion_typical (LSB)
+     - 1.063
+     -
+     -
+     - convert
+   * - raw_error (LSB)
+     - 5.322
+     - 5.832
+     - 5.111
+     - convert
+   * - active_current (uA)
+     - 2.867
+     - 2.294
+     - 3.671
+     - convert
+   * - idle_current (nA)
+     -
+     -
+     - 7.369
+     - convert
+   * - energy, stretch (pJ)
+     - 397.3
+     - 302.5
+     - 523.3
+     - convert
+   * - supply_sensitivity (C/V)
+     - 0.194
+     - 0.149
+     - 0.940
+     - supply, ``--at temp=27``
+   * - resolution (C)
+     - 0.435
+     -
+     -
+     - resolution
+   * - nonlinearity (C)
+     - 0.896
+     - 0.913
+     - 0.839
+     - linearity
+   * - vptat_ceiling (V)
+     - 0.4776
+     - 0.4759
+     - 0.4809
+     - linearity
+   * - ptat_startup (us)
+     - 10.38
+     - 14.16
+     - 8.25
+     - startup, ``--at temp=-40``
+   * - ctat_stability (deg)
+     - 85.54
+     - 86.33
+     - 84.14
+     - ctat_loop
+   * - mismatch (C, sigma of 30)
+     - 5.126
+     -
+     -
+     - mismatch, ``--samples 30``
+   * - calibration_drift as run (LSB)
+     - +1.563
+     - −1.699
+     - −1.387
+     - drift
+   * - calibration_drift, chgtol 1e-16 (LSB)
+     - −1.662
+     - −1.612
+     - −1.582
+     - drift, rerun
+   * - calibration_noise (LSB)
+     - 4.124
+     - 4.441
+     - 3.761
+     - noise
+
+The drift row was −2.80, −2.25 and −3.62 LSB in the first cut and is now met. The offset d moves
+by 0.60, 0.59 and 0.51 count over −40 to 120 C at tt, slow and fast (chgtol 1e-16), mostly because
+the delay grows with temperature, from 208 to 233 ns at tt. Supply sensitivity fell from 1.71 to
+0.94 C/V at fast. The active current rose by 0.53 uA at tt, and the energy stretch row, already
+missed, rose from 324.5 to 397.3 pJ. The noise estimate rose by 3% at tt. V_TH's noise density is
+the same as with the first-cut comparator below 10 kHz and up to 10% higher above 100 kHz, where the
+smaller pair puts less capacitance on VTH (219 against 225 uV rms above 1 kHz, noise bench deck at
+tt with either comparator).
+
+The rows other than calibration and drift came from these runs, with the convert runs above:
+
+.. code-block:: sh
+
+   signoff sim signoff/ladrem.toml supply --corner tt,slow --at temp=27 --out build/signoff/cmp-supply2 -j 2
+   signoff sim signoff/ladrem.toml supply --corner fast --at temp=27 --out build/signoff/cmp-supply2 -j 1
+   signoff sim signoff/ladrem.toml resolution --corner tt --out build/signoff/cmp-res2 -j 1
+   signoff sim signoff/ladrem.toml linearity --corner tt,slow --out build/signoff/cmp-linearity -j 2
+   signoff sim signoff/ladrem.toml linearity --corner fast --out build/signoff/cmp-linearity -j 1
+   signoff sim signoff/ladrem.toml ctat_loop --corner tt,slow --out build/signoff/cmp-ctat_loop -j 2
+   signoff sim signoff/ladrem.toml ctat_loop --corner fast --out build/signoff/cmp-ctat_loop -j 1
+   signoff sim signoff/ladrem.toml startup --corner tt,slow --at temp=-40 --out build/signoff/cmp-startup -j 2
+   signoff sim signoff/ladrem.toml startup --corner fast --at temp=-40 --out build/signoff/cmp-startup -j 1
+   signoff sim signoff/ladrem.toml noise --corner tt,slow --out build/signoff/cmp-noise -j 2
+   signoff sim signoff/ladrem.toml noise --corner fast --out build/signoff/cmp-noise -j 1
+   signoff sim signoff/ladrem.toml mismatch --corner tt --samples 30 --out build/signoff/cmp-mismatch -j 2
+
+Comparator noise
+----------------
+
+A .noise run of the comparator alone at tt, 27 C, with IBIAS at 204 nA and VTH at 0.368 V from
+noiseless sources, and RAMP held at the trip by a servo that sets OUT2 to 0.6 V at DC only. The
+gain from RAMP is 222 to OUT1 and 3.0e4 to OUT2, with the first pole at 50 kHz and OUT1's unity
+gain at 79 MHz. The mirror load contributes about 80% of the noise power between 1 kHz and
+2.5 MHz, and the pair the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Input noise density at 1 kHz
+     - 379 nV/√Hz
+   * - Input noise density at 100 kHz
+     - 118 nV/√Hz
+   * - Integrated, 1 kHz to 1 MHz
+     - 115 uV rms
+   * - Integrated, 1 kHz to 2.5 MHz
+     - 169 uV rms
+   * - Integrated, 1 kHz to 10 MHz
+     - 377 uV rms
+
+The trip integrates the input over about one delay, so the band up to 1/(2 × 200 ns) = 2.5 MHz is
+taken as the comparator's bandwidth for a ramp. The 169 uV is 0.53 count per crossing at tt, where
+one count is 0.32 mV. The calibrated code combines three crossings (N − 2 N_half + N_full), so if
+the crossings are independent this adds 1.3 LSB rms to the code, about as much as the 1.37 LSB of
+the core's noise in the present estimate. This is an estimate from .noise, and it is not yet in the
+noise bench.
