@@ -70,8 +70,9 @@ Benches
   1e-16, which agree. The present design reads −0.95 LSB at slow as the bench stands, −0.03 LSB
   with either setting, and from −2.22 to +1.02 LSB with print steps of 90 to 110 ns (convert bench,
   slow, schematic). The drift bench's 20 ns maximum step shifts its offsets by up to 0.6 count.
-  chgtol = 1e-16 roughly doubles the 7 s of a convert run and is not set in the benches yet, so
-  their calibration figures still carry this error.
+  Every simulation of the models configuration now runs with chgtol = 1e-16, which roughly
+  doubles the 7 s of a convert run, and the tt convert run reads -0.02 LSB with it (convert bench,
+  tt, schematic).
 
 Comparator
 ----------
