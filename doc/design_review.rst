@@ -108,3 +108,70 @@ Cases of the second reading
        conversions and prints it with 1 LSB added to its magnitude as error_lsb. The code's own
        error is printed beside it, and the two must agree within the quantisation.
      - convert bench; rows conversion_typical and calibration
+
+Cases of the review of the first cut
+------------------------------------
+
+The first cut was read again with its convert waveforms at every corner, the pending list, CI on a
+clean clone and a fixed-seed sample of single mirror units. Figures in the fixes name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Calibration misses at slow and fast
+     - The two calibration conversions saw different delays (194 against 137 ns at slow) and VTH was
+       dragged differently at the two taps, so the calibrated error was -2.81 LSB at slow and -3.48
+       LSB at fast.
+     - high
+     - Two causes were found. The low-Vt pair ran in triode over the lower part of the ramp at fast,
+       which bent the ramp and made the delay follow VTH, so the pair is now pfet_01v8 with twice
+       the bias. The slow figure was mostly the bench's own time step, which could move the trip
+       by up to 90 ns, so every simulation runs with chgtol = 1e-16. The analog error is now -0.02,
+       +0.05 and -0.07 LSB at tt, slow and fast (convert bench, schematic).
+     - rows conversion_typical and calibration; project row calibration_drift
+   * - Tilt multiplies the mismatch
+     - With +1300 ppm/K in I_REF the ratio's relative slope is 0.002/K, so 1.03% of ratio spread
+       read as 5.1 C against 4 C.
+     - high
+     - See the mismatch record (runs, "Mismatch row").
+     - row mismatch
+   * - Correlated noise added as independent
+     - The noise estimate added V_PTAT and I_REF noise powers although both come from the VPG line,
+       and left out the comparator.
+     - medium
+     - The noise bench takes C V_TH / I_REF as one output at each tap, weights V_TH by the
+       comparator's averaging over its delay and I_REF by the ramp's, takes the two calibration
+       conversions at their real distance in time, and adds the comparator's own input noise at
+       both thresholds. The estimate now says the comparator's white noise and the tap's thermal
+       noise dominate, not the mirrors' flicker noise.
+     - project row calibration_noise, open
+   * - Leaf schematics are not drawings
+     - Every .sch was a grid of labelled devices typed out by a general schematic writer.
+     - medium
+     - Each leaf is drawn by hand in xschem, and its netlist was compared with the typed-out one by
+       Netgen and by a per-device parameter comparison (runs, "Leaf schematics drawn in xschem").
+     - the comparison record; LVS of the drawn core
+   * - HALF unknown after reset
+     - HALF had no reset, so it was unknown from reset until the controller left CLEAR.
+     - medium
+     - HALF resets high through a reset that is held off while EN is high, so a reset during a
+       conversion reaches HALF only after CLR has cleared the latch.
+     - controller testbench, HALF checked at power-up and at every reset; row reset_test later
+   * - make convert prints a count
+     - A user reads a code of 1140 with no transfer to degrees.
+     - low
+     - None yet. The transfer to degrees follows from the model's sweeps, which are not built.
+     - pending list, model_sweeps
+   * - Co-simulation build depends on the path's case
+     - In a checkout under a path with capitals vlnggen compiled the stock shim, SEN never rose and
+       every conversion bench failed.
+     - high
+     - The ngspice source path holds only the patched shim, given relative to the build folder, and
+       the build refuses a library without the patched shim's marker symbol.
+     - CI run from a clone under a folder with capitals
