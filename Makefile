@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ptat_gen ctat_gen mirror_bank ramp_switch ramp_cap comparator tap_select enable_latch
-DESCRIBED := ptat_gen ctat_gen mirror_bank comparator tap_select
+DESCRIBED := ptat_gen ctat_gen mirror_bank
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 SIGNOFF_CONFIG := signoff/ladrem.toml

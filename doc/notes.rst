@@ -184,8 +184,8 @@ LVS matched at the first extraction, 156 devices and 11 ports, and no LVS error 
 Schematics
 ----------
 
-enable_latch, ramp_switch and ramp_cap are drawn by hand in xschem. These traps were met while
-drawing them and comparing them with the netlists typed out before.
+enable_latch, ramp_switch, ramp_cap, comparator and tap_select are drawn by hand in xschem. These
+traps were met while drawing them and comparing them with the netlists typed out before.
 
 * **A pin that lands on a wire joins its net.** xschem connects a wire end, pin or label that
   touches a wire anywhere along its length, not only at its ends, so a device dropped onto a passing
@@ -207,3 +207,14 @@ drawing them and comparing them with the netlists typed out before.
   drawing as large as enable_latch ("vector graphics nested too deeply"). We print with
   ``--command "xschem print svg FILE W H X1 Y1 X2 Y2"``, convert with ``-font DejaVu-Sans``, and
   render a large drawing in tiles joined by ``convert``.
+* **A pin on a passing wire gets no junction dot.** xschem draws a dot only where three wire ends
+  meet, so a capacitor whose pin sat on a net looked as if the net ran across its top (rendered
+  comparator, CWIBIAS). Each wire load now hangs from its net on a short wire of its own.
+* **xschem rewrites a wire with its ends in order.** A wire typed from its lower end up, such as
+  ``N 1320 -400 1320 -520``, is saved as ``N 1320 -520 1320 -400``, so the comparison with the
+  re-saved file failed on two comparator wires that were electrically correct. Vertical wires are
+  written top end (smaller y) first, as xschem stores them.
+* **Array units are renamed.** An instance array is written from its highest index down
+  (MPTAIL[17] to MPTAIL[0]), so the names differ from the typed-out MPTAIL1 to MPTAIL18. The
+  parameter comparison renames NAME[k] to NAME(k+1) first (run record of the drawn leaves), and
+  Netgen merges the units of each array into one device on both sides.

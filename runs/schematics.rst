@@ -1,9 +1,9 @@
 Leaf schematics drawn in xschem
 ===============================
 
-enable_latch, ramp_switch and ramp_cap are drawn by hand in xschem, and their .sch files are the
-source. Each new netlist was compared with the one that the cell's Python description typed out
-before, which is the version on main.
+enable_latch, ramp_switch, ramp_cap, comparator and tap_select are drawn by hand in xschem, and
+their .sch files are the source. Each new netlist was compared with the one that the cell's Python
+description typed out before, which was the version on main when the cell was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -24,24 +24,41 @@ before, which is the version on main.
      - 32 MIM units
      - Circuits match uniquely, 32 units merged into one on both sides, 2 nets
      - none
+   * - comparator
+     - 41 MOS (26 of them in three instance arrays), 8 wire capacitors
+     - Circuits match uniquely, 49 devices merged into 26 on both sides, 14 nets
+     - nrd and nrs, at most 2.8e-4 relative
+   * - tap_select
+     - 6 MOS, 1 MIM unit, 4 wire capacitors
+     - Circuits match uniquely, 11 devices, 7 nets
+     - nrd and nrs, at most 3.4e-5 relative
 
 Device names, nodes, models and the .subckt port order are the same in both netlists. The only
-names that changed are those of the capacitor units, C1 to C32 before and C[31] to C[0] now, because
-ramp_cap is one instance array. W, L, nf, ad, as, pd, ps and mult are equal on every device.
+names that changed are those of instance array units. The capacitor units of ramp_cap were C1 to
+C32 and are C[31] to C[0] now. In comparator MNBIAS1 to MNBIAS4, MPTAIL1 to MPTAIL18 and MPLOAD1 to
+MPLOAD4 became MNBIAS[3:0], MPTAIL[17:0] and MPLOAD[3:0], and xschem writes each array from its
+highest index down. For the parameter comparison NAME[k] was renamed NAME(k+1) in the new comparator
+and tap_select netlists, after which names, nodes, models and values are equal. The units of an
+array are identical, so the pairing is arbitrary. Apart from the order inside each array, the
+devices of both cells appear in the same order as before. W, L, nf, ad, as, pd, ps and mult are
+equal on every device of the five cells.
 
 The MOS instances keep the kit symbols' junction expressions, which give nrd = nrs = 0.29/W
 exactly. The description helper rounded that to four digits (0.6905 against 0.690476 at
-W = 0.42 um), and that rounding is the whole difference.
+W = 0.42 um), and that rounding is the whole difference. In comparator the largest is MNGAIN's
+0.1208 against 0.120833 at W = 2.4 um.
 
 Commands
 --------
 
-Old netlists from main, new ones from the Makefile:
+The commands below loop over ``$cells``, which was ``enable_latch ramp_switch ramp_cap`` for the
+first three cells and ``comparator tap_select`` for the other two. Old netlists from main, new ones
+from the Makefile:
 
 .. code-block:: sh
 
    mkdir -p build/compare/old build/compare/lvs
-   for cell in enable_latch ramp_switch ramp_cap; do
+   for cell in $cells; do
      git show main:xschem/$cell.sch > build/compare/old/$cell.sch
      xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --tcl 'set undo_type memory' \
        -o $PWD/build/compare/old build/compare/old/$cell.sch
@@ -53,7 +70,7 @@ does not check:
 
 .. code-block:: sh
 
-   for cell in enable_latch ramp_switch ramp_cap; do
+   for cell in $cells; do
      lvs=build/compare/lvs/$cell
      sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/compare/old/$cell.spice > $lvs.old.spice
      sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/xschem/$cell.spice > $lvs.new.spice
@@ -95,6 +112,15 @@ were compared by evaluating each device line, the kit's expressions included:
      python3 build/compare/params.py build/compare/old/$cell.spice build/xschem/$cell.spice
    done
 
+For comparator and tap_select the array units were renamed back first:
+
+.. code-block:: sh
+
+   for cell in comparator tap_select; do
+     perl -pe 's/^(X\w+)\[(\d+)\]/$1.($2+1)/e' build/xschem/$cell.spice > build/compare/$cell.renamed.spice
+     python3 build/compare/params.py build/compare/old/$cell.spice build/compare/$cell.renamed.spice
+   done
+
 Sign-off after the change
 -------------------------
 
@@ -134,3 +160,38 @@ copied into build/xschem (with ``--out build/signoff/sch-convert-old``):
 Every other figure of the bench is the same. The 9e-5 LSB in the analog error comes from
 enable_latch alone. With the rounded nrd and nrs written back into its new netlist the bench gives
 -1.1786 again, and the drawn ramp_switch and ramp_cap leave the figures unchanged.
+
+Sign-off after comparator and tap_select
+----------------------------------------
+
+``make netlists`` builds all eight leaves, ``make check-schematics`` passes on the three cells that
+still have descriptions (ptat_gen, ctat_gen and mirror_bank), and ``make python-test`` passes.
+
+The convert bench at tt was run on the new netlists and, for reference, with main's comparator and
+tap_select netlists copied into build/xschem (with ``--out build/signoff/sch2-convert-old``):
+
+.. code-block:: sh
+
+   signoff sim signoff/ladrem.toml convert --corner tt --out build/signoff/sch2-convert -j 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlists
+     - error_lsb
+     - analog_error_lsb
+     - idle_na
+     - supply_ua
+   * - main
+     - -1.0247
+     - -0.024702
+     - 0.48096
+     - 2.8514
+   * - drawn
+     - -1.0247
+     - -0.024695
+     - 0.48114
+     - 2.8514
+
+The code, offset and reference counts, the raw error, the energy and the ramp start voltage are the
+same in both runs.
