@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure we met while building the first cut, with its cause and the fix now in the
-design. Figures name the run that showed them.
+Each entry is a failure we met, with its cause and the fix now in the design. Figures name the run
+that showed them.
 
 Core
 ----
@@ -30,16 +30,55 @@ Core
   above.
 * **Trapezoidal integration rang.** I_REF alternated by 0.17 nA from one time point to the next in a
   settled core, which vanished with Gear integration. Every bench runs with method=gear.
+* **Longer mirror units slowed the gate lines.** Stacking three 1/20 devices in series in every
+  unit for matching tripled the gate area on VPG, and the PTAT loop settled with a time constant of
+  9 us, so V_PTAT took about 50 us to come within 1% after EN rose (scratch wake-up transient and
+  step response, tt, schematic). A unit of two 0.5/20 devices in series has a third of that gate
+  area and still mismatches about 0.6 times as much as one 1/20 device. Eight units a branch in
+  ptat_gen (R_B1 of two parallel strings) double the diode current on VPG. The loop's time constant
+  is now 3.1 us at tt, 3.1 us at slow and 3.0 us at fast (scratch step response, schematic).
+* **The start-up window closed at a fifth of the final current.** With the longer units the old
+  copy device (0.42/4) had eight times a unit's W/L, so STARTB rose while V_PTAT was near 20% of
+  its final value and V_PTAT needed 18 us to come within 1% (scratch wake-up transient, slow,
+  -40 C, schematic). The copy is now 0.42/20 and CS about 100 fF, which closes the window near 75% of the
+  final V_PTAT. Larger or smaller capacitors moved the settling time by several microseconds either
+  way, so CS should be rechecked after extraction.
+* **The cascode on the CTAT bias had no headroom.** With the longer units the copy into M1's drain
+  left its cascode 9 mV of V_DS at ss, 1.62 V and -40 C, where that drain sits near 1.15 V (scratch
+  operating point, schematic). M1 sees its bias only through the logarithm in V_GS1, so the cascode
+  was removed and the unit drives IBCT directly.
+* **A smaller 16x cascode starved the pair.** Shrinking MNC2 from 20/0.5 to 4/0.5 to cut its junction
+  lowered ND2 and pushed MN2 toward the edge of saturation, which dropped V_PTAT by 3% and raised the
+  nonlinearity to 1.9 C at the cold end (scratch DC sweep, tt, schematic). VNC now comes from two long nfets in series, which lift
+  it by about 50 mV, and MNC2 is 12/0.5 instead of 20/0.5.
 
 Transfer
 --------
 
-* **The tilt that minimises the nonlinearity is larger than planned.** With R_B2 swept from 20 to 100
+* **The tilt that minimises the nonlinearity was larger than planned.** With R_B2 swept from 20 to 100
   units, the fitted nonlinearity was smallest, 0.9 C, near +1300 ppm/K in I_REF, against the planned
-  +400 to +540 ppm/K (DC temperature sweep of the core, tt, schematic). V_PTAT itself bends upward by
-  about 0.8% at the hot end, and the CTAT part adds the V_GS curvature. The larger tilt lowers the
-  width's slope by about 40%, so 24 pF gave 0.56 C per count. The ramp capacitor is 32 pF, which
-  gives 0.44 C per count in the same sweep.
+  +400 to +540 ppm/K (DC temperature sweep of the core, tt, schematic). The cause was junction
+  leakage on the 8x side of the pair. At 120 C the drains and sources of MN2 and both junctions of
+  MNC2 took about 1.4 nA of the 250 nA branch current, which the diode MP2 supplied, so every PTAT
+  unit and V_PTAT rose by 0.6% at the hot end (scratch operating point, tt, 120 C, schematic). The
+  pair units now have two fingers, which halves their drain junction, and MNC2 is smaller. The best
+  tilt fell, and +530 ppm/K gives 0.62 to 0.73 C at the three corners.
+* **The large tilt multiplied the mismatch.** With +1300 ppm/K in I_REF the ratio's relative slope
+  was 0.002/K, so 1.03% of ratio spread read as 5.1 C (mismatch bench, tt, 30 samples, schematic).
+  A linearised sensitivity run gave most of the spread to the output units of I_V and I_REF, about
+  5 C each, because the current of a 1/20 lvt unit at 50 nA follows its threshold at 8.4 per volt. The slope is now 0.0027/K and the units run higher in
+  inversion, which gives 2.5 C.
+* **A small ramp capacitor raised the supply sensitivity.** With 23 pF the resolution was 0.454 C
+  per count, but the supply sensitivity at fast rose to 1.82 C/V (supply bench, fast, 27 C,
+  schematic). The comparator's delay moves by about 55 ns over the supply range, which a faster ramp
+  turns into more degrees. The capacitor is 26 pF, giving 0.40 C per count and 1.61 C/V.
+* **A comparator bias of its own broke the leakage bench.** In an earlier variant a comparator bias
+  of 3 PTAT and 1 CTAT units (about 196 nA) gave a calibrated error of -1.22 LSB at tt, but the ramp
+  bench reads the switch leakage as the difference between IBCMP and I_REF, so it printed -14.8%
+  (ramp bench, fast, schematic). IBCMP stays a copy of I_REF, 3 PTAT and 2 CTAT units. It now shares
+  the smaller tilt of I_REF, so the comparator is slower when hot, and the calibration drift at tt
+  went from -2.80 to -3.27 LSB, where the 3 PTAT and 1 CTAT bias gave -2.82 LSB (drift bench, tt,
+  schematic). It is still open.
 
 Benches
 -------

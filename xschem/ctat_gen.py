@@ -15,23 +15,26 @@ cell.port("STARTB", "in")
 cell.port("VX", "out")
 cell.port("VG1", "in")
 
-UNIT = dict(w=1, l=20)
+UNIT = dict(w=0.5, l=20)
 RESISTOR = dict(w=0.69, l=100)
+NB2 = 55
 
 # V_GS LOOP
 # M1's gate has its own port, joined to VX one level up, so that the stability bench can
 # break the loop there.
 cell.nfet("M1", d="IB", g="VG1", s="VSSA", b="VSSA", w=10, l=2, note="weak inversion at one PTAT unit, about -1.3 mV/K")
 cell.nfet("M2", d="VCG", g="IB", s="VX", b="VSSA", w=10, l=1, note="follower, wide so its V_GS leaves headroom")
-for k in range(40):
-    cell.res(f"RB2_{k}", p="VX" if k == 0 else f"NX{k}", m="RBOT" if k == 39 else f"NX{k + 1}", b="VSSA", **RESISTOR,
-             note="R_B2 unit, count sets the tilt of I_REF")
+for k in range(NB2):
+    cell.res(f"RB2_{k}", p="VX" if k == 0 else f"NX{k}", m="RBOT" if k == NB2 - 1 else f"NX{k + 1}", b="VSSA", **RESISTOR,
+             note="R_B2 unit, the count sets the tilt of I_REF near +530 ppm/K")
 cell.nfet("MSW", d="RBOT", g="EN", s="VSSA", b="VSSA", w=4, l=0.5, note="opens R_B2 while idle, 0.2% of R_B2 when on")
-cell.mim("CC", top="IB", bottom="VSSA", w=15, l=15, note="dominant pole on M1 drain, 86 deg margin")
+cell.mim("CC", top="IB", bottom="VSSA", w=15, l=15, note="dominant pole on M1 drain, 83 deg margin at fast")
 
 # CTAT DIODE
+# Each unit is two devices in series, the same unit as the PTAT mirrors.
 for k in range(4):
-    cell.pfet_lvt(f"MD_{k}", d="VCG", g="VCG", s="VDDA", b="VDDA", **UNIT, note="mirror unit, same as the PTAT units")
+    cell.pfet_lvt(f"MD_{k}A", d="VCG", g="VCG", s=f"MD_{k}S", b="VDDA", **UNIT, note="mirror unit half, same as the PTAT units")
+    cell.pfet_lvt(f"MD_{k}B", d=f"MD_{k}S", g="VCG", s="VDDA", b="VDDA", **UNIT, note="mirror unit half")
 
 # START-UP KICK
 # While the PTAT start-up window is open, M1's drain is pulled up so that the loop comes
