@@ -223,8 +223,8 @@ LVS matched at the first extraction, 156 devices and 11 ports, and no LVS error 
 Schematics
 ----------
 
-enable_latch, ramp_switch, ramp_cap, comparator and tap_select are drawn by hand in xschem. These
-traps were met while drawing them and comparing them with the netlists typed out before.
+Every leaf is drawn by hand in xschem. These traps were met while drawing the leaves and comparing
+them with the netlists typed out before.
 
 * **A pin that lands on a wire joins its net.** xschem connects a wire end, pin or label that
   touches a wire anywhere along its length, not only at its ends, so a device dropped onto a passing
@@ -257,3 +257,15 @@ traps were met while drawing them and comparing them with the netlists typed out
   (MPTAIL[17] to MPTAIL[0]), so the names differ from the typed-out MPTAIL1 to MPTAIL18. The
   parameter comparison renames NAME[k] to NAME(k+1) first (run record of the drawn leaves), and
   Netgen merges the units of each array into one device on both sides.
+* **A plain re-save keeps the typed net names.** ``xschem saveas`` writes each wire's ``lab``
+  back as it was read, so a scratch schematic with wrong and empty wire labels re-saved unchanged.
+  Only a netlist pass in the same session rewrites them from the connections. The re-save check of
+  ptat_gen, ctat_gen and mirror_bank runs ``xschem netlist`` before ``xschem saveas``, so the byte
+  comparison also checks every net name typed into the file.
+* **A bus label spreads along every wire it touches.** In a scratch schematic the top end of a
+  resistor string, labelled OUT,N[1:3], shared a wire with the drains of a four-unit array, and the
+  drains became OUT, N[1], N[2] and N[3] instead of OUT. Each end of a string is now a bus label on
+  a short wire of its own. The bus_connect_nolab stroke beside it only draws the join, and the end
+  reaches its net by name (NR in NR,NR0[1:7]). An array's index order pairs with the bus order, so
+  the strings are named from their top end (RB2[0:54] with VX,NX[1:54] above and NX[1:54],RBOT
+  below).
