@@ -189,8 +189,8 @@ Controller and co-simulation
 Layout
 ------
 
-The core is drawn by one Magic script from the kit's device generators. Each of these failures
-was met on the first cut of the drawing and is fixed in the script.
+The core is drawn by one Magic script from the kit's device generators. The first six entries were
+met on the first drawing, the others on its redraw for the final schematic.
 
 * **The generated devices sat off their origin.** With its gate contact on one side only, the
   kit's MOS generator centres a device on its bounding box, so the channel lies about 0.16 um from
@@ -202,23 +202,48 @@ was met on the first cut of the drawing and is fixed in the script.
 * **The pair and the nfet row were out of latch-up reach.** Magic flagged 62 places where an
   n-diffusion lay more than 15 um from a substrate tap, inside the 5 by 5 pair array and on the
   20 um tall nfets (same DRC run). Tap strips run between the pair's columns, and the VSSA rail
-  under the nfet row is a tap. The mirror array has n-tap strips in the same way, since with
-  units 4 um wide its middle rows would be out of reach too (Magic DRC of a trial drawing).
+  under the nfet row was made a tap. The mirror array has n-tap strips in the same way, since with
+  units 4 um wide its middle rows would be out of reach too (Magic DRC of a trial drawing). The
+  redrawn core hangs its nfet row from the ring's top side, within 14 um of it, and has no rail.
 * **The tap strips clashed with the rings.** Run out to the ring's centre line, an n-tap strip
   came within 0.065 um of the nwell edge (diff/tap.10, 28 places), and shortened, its contacts
   came within 0.17 um of the ring's (licon.2, in both Magic and KLayout). The strips' diffusion and
   local interconnect now end on the ring's centre line, and their contacts 0.5 um short of it.
 * **The rail's tap stopped short of the pair's last tap strip.** The two taps were 0.1 um apart,
-  which broke the diffusion and local interconnect spacing (second DRC run). The rail's tap now
-  starts on that strip.
+  which broke the diffusion and local interconnect spacing (second DRC run). The rail's tap then
+  started on that strip.
 * **The VHALF via stack was below the metal3 area rule.** The metal3 between its via2 and via3 was
   about 0.14 um² against 0.24 um² (first DRC run). It is a 0.6 um square now.
 * **Drops from the two sides met in the channel.** The script refuses two drops of different nets
   closer than the metal2 pitch, and five drops of the pfet row met trunks of the pair array. The
-  nets of the pair and of the first nfets now take the lowest tracks, and the pfet row starts
-  3.5 um right of the mirror array.
+  nets of the pair and of the first nfets were moved to the lowest tracks.
+* **A pair trunk's via notched the drain contact.** In the two-finger pair unit the NG trunk ran
+  0.3 um from the middle drain contact, so on MN1 the via pad stood 0.055 um from the contact strip
+  and 0.015 um proud of the stub between them. Magic reported 28 metal1 spacing errors (met1.2) and
+  KLayout 4 (m1.2) (DRC of the redrawn core). The pair's trunks are now 0.9 and 1.5 um either side
+  of the unit's centre.
+* **The pfet row's drops met the nfet row's.** With the resistor pitch at 0.9 um and the mirror
+  pitch at 21.6 um the pfet row stood over the nfet row, and the script refused four drops (VPG
+  against STARTB, NG against ENB, VNC and VPG against RST). The two rows share most of their nets,
+  so no track order keeps them apart. The pfet row now sits over the resistors, whose drops take
+  the lowest tracks, and the mirror array over the nfet row and the pair. The mirror's own nets take
+  the highest tracks, so only the drops of the gate lines from below can meet its trunks. The pfet
+  row's VPTAT drop then met the drop of NR from the resistors, and VPTAT and VX now sit above NR.
+* **The extracted core started too slowly.** In the whole circuit the extracted core took 20.9 us at
+  slow and -40 C against the 20 us row, where the schematic takes 10.4 us (startup bench, slow,
+  extracted core, first arrangement of the redraw). Scratch runs that removed the extracted
+  capacitance of one net at a time gave most of the delay to STARTB and VPG. STARTB ran across most
+  of the block on a track between IBCMP and IREF and carried 76 fF, 57 fF of it to nets other than
+  VSSA. This lifted STARTB by 0.1 to 0.2 V during the supply ramp, which weakened the injectors, and
+  V_PTAT began to rise about 2 us late. With only STARTB's capacitance to VSSA kept, the run took
+  14.9 us. VPG carried 429 fF, of which 290 fF went to VDDA, and the generator's gate contact strip
+  along the whole 20 um of each mirror device accounted for about 100 fF of that. The start-up
+  devices now take the ends of the pfet and nfet rows that face each other, and STARTB runs between
+  RST and RBOT, which gives 35 fF. Each mirror device has a 3 um gate tab under the trunks, and no
+  two gate lines run side by side in the channel or in the mirror, which gives VPG 274 fF. The
+  extracted core now starts in 15.7 us at slow (Extracted core in the whole circuit).
 
-LVS matched at the first extraction, 156 devices and 11 ports, and no LVS error was met.
+Both drawings matched LVS at their first extraction, with 11 ports, and no LVS error was met.
 
 Schematics
 ----------

@@ -1,33 +1,50 @@
 # UNIT SIZES AND COUNTS
 # Sizes follow the leaf schematics. The maps are read top row first, one letter per unit.
 
-set PAIR_W 10
+set PAIR_W 5                                       ;# per finger, two fingers a unit
 set PAIR_L 5
-# MN1 in the centre, the eight MN2 units around it, so both sides share one centroid
+# The two MN1 units in the middle row, the sixteen MN2 units above and below, so both sides
+# share one centroid
 set PAIR_MAP {
-    "BBB"
-    "BAB"
-    "BBB"
+    "BB"
+    "BB"
+    "BB"
+    "BB"
+    "AA"
+    "BB"
+    "BB"
+    "BB"
+    "BB"
 }
 set PAIR_LEGEND {
     A {NG NG VSSA}
     B {ND2 NG NR}
 }
 
-set MIRROR_W 1
+set MIRROR_W 0.5
 set MIRROR_L 20
-# A MP1 (NX1), B MP2 (NX2), V MV (I_V), R and r MR (I_REF, r the CTAT unit), K and k MK
-# (comparator bias), D the CTAT diode, C MP3, E MB, P and Q the composite VPC diode.
-# Every group of four sits on two point-symmetric pairs. The PTAT loop's A and B and the
-# ratio pair V and R are in the inner rows, and the single units at the centre.
+# A MP1 (NX1), B MP2 (NX2), V MV (I_V), R and r MR (I_REF, r the CTAT units), K and k MK
+# (comparator bias), D the CTAT diode, C MP3, E MB, P and Q the composite VPC diode,
+# - a dummy. Each letter is one unit of two devices in series, drawn side by side. Every
+# group but the single units is point-symmetric about the middle unit, the three-unit
+# groups through it (R) or on a triangle around it (K). R and V take the middle rows and
+# A and B the rows next to them.
 set MIRROR_MAP {
-    "KDKD"
-    "VRAB"
-    "RVBA"
-    "PCEQ"
-    "ABVr"
-    "BARV"
-    "DkDK"
+    "kQ-"
+    "DrD"
+    "ABA"
+    "BKB"
+    "ABA"
+    "PVC"
+    "VVV"
+    "RRR"
+    "VVV"
+    "KVK"
+    "ABA"
+    "BEB"
+    "ABA"
+    "DrD"
+    "--k"
 }
 set MIRROR_LEGEND {
     A {NX1 VPG VDDA}
@@ -36,84 +53,88 @@ set MIRROR_LEGEND {
     V {NXV VPG VDDA}
     R {NXR VPG VDDA}
     r {NXR VCG VDDA}
-    E {NXB VPG VDDA}
     K {NXK VPG VDDA}
     k {NXK VCG VDDA}
+    E {IB VPG VDDA}
     D {VCG VCG VDDA}
-    P {PB VPC VDDA}
-    Q {VPC VPC PB}
+    P {VPC VPC PB}
+    Q {PB VPC VDDA}
 }
 
 set RES_DEVICE res_high_po_0p69
 set RES_L 100
-set RES_DUMMIES 2
-set RB1_UNITS 7
-set RPTAT_UNITS 38
-set RB2_UNITS 40
+# a and b the two strings of R_B1, U and L the halves of R_PTAT above and below VHALF, X R_B2,
+# - a dummy. Each string and each half of R_PTAT has its centroid on the middle unit.
+set RES_MAP "--XUXbXXLXaXUXXbXLXXLXaXUXXbXLXXUXaXXLXbXUXXaXLXXXUXaXXUXbXLXXaXLXXUXbXXUXaXLXXLXbXXUXaXUXXbXLX--"
 
-# Single devices: name, model, W, L, drain, gate, source
+# Single devices: name, model, W, L, drain, gate, source. The start-up devices take the
+# ends of the two rows that face each other, which keeps STARTB short, and the pfets on the
+# gate lines the end next to the mirror.
 set NFETS {
-    MNC2  nfet_01v8 20   0.5  VPG    VNC    ND2
-    MNB   nfet_01v8 0.5  20   VNC    VNC    VSSA
-    MN4   nfet_01v8 6.25 6    VPC    NG     VSSA
     MS2   nfet_01v8 1    0.5  STARTB VSSA   VSSA
+    MND3  nfet_01v8 0.42 1    STARTB ENB    VSSA
     MND1  nfet_01v8 0.42 1    NG     ENB    VSSA
     MND2  nfet_01v8 0.42 1    VNC    ENB    VSSA
-    MND3  nfet_01v8 0.42 1    STARTB ENB    VSSA
-    M1    nfet_01v8 10   2    IB     VG1    VSSA
-    M2    nfet_01v8 10   1    VCG    IB     VX
     MSW   nfet_01v8 4    0.5  RBOT   EN     VSSA
-    MND   nfet_01v8 0.42 1    IB     ENB    VSSA
     MRSTB nfet_01v8 0.42 0.15 RSTB   RST    VSSA
     MRST  nfet_01v8 0.42 1    RAMP   RST    VSSA
     MDUMP nfet_01v8 0.42 1    IREF   RST    VSSA
     MSTR  nfet_01v8 0.42 1    IREF   RSTB   RAMP
+    MND   nfet_01v8 0.42 1    IB     ENB    VSSA
+    M1    nfet_01v8 10   2    IB     VG1    VSSA
+    M2    nfet_01v8 10   1    VCG    IB     VX
+    MNB_0 nfet_01v8 0.5  20   VNC    VNC    NB
+    MNB_1 nfet_01v8 0.5  20   NB     VNC    VSSA
+    MN4   nfet_01v8 6.25 6    VPC    NG     VSSA
+    MNC2  nfet_01v8 12   0.5  VPG    VNC    ND2
 }
 set PFETS {
+    MRP   pfet_01v8     0.42 1    RSTB   RST    VDDA
     MPC1  pfet_01v8_lvt 4    1    NG     VPC    NX1
-    MPC2  pfet_01v8_lvt 4    1    VPG    VPC    NX2
     MPC3  pfet_01v8_lvt 4    1    VNC    VPC    NX3
     MVC   pfet_01v8_lvt 4    1    VPTAT  VPC    NXV
     MRC   pfet_01v8_lvt 4    1    IREF   VPC    NXR
-    MBC   pfet_01v8_lvt 4    1    IB     VPC    NXB
     MKC   pfet_01v8_lvt 4    1    IBCMP  VPC    NXK
-    MS1   pfet_01v8_lvt 0.42 4    STARTB VPG    VDDA
+    MPD2  pfet_01v8     0.42 1    VPC    EN     VDDA
+    MPD   pfet_01v8     0.42 1    VCG    EN     VDDA
     MS3   pfet_01v8     0.42 0.5  NSE    ENB    VDDA
+    MK1   pfet_01v8     0.42 0.5  NKE    ENB    VDDA
+    MK2   pfet_01v8     0.42 1    IB     STARTB NKE
     MS4   pfet_01v8     0.42 1    NG     STARTB NSE
     MS5   pfet_01v8     0.42 1    VNC    STARTB NSE
     MPD1  pfet_01v8     0.42 1    VPG    EN     VDDA
-    MPD2  pfet_01v8     0.42 1    VPC    EN     VDDA
-    MK1   pfet_01v8     0.42 0.5  NKE    ENB    VDDA
-    MK2   pfet_01v8     0.42 1    IB     STARTB NKE
-    MPD   pfet_01v8     0.42 1    VCG    EN     VDDA
-    MRP   pfet_01v8     0.42 1    RSTB   RST    VDDA
+    MPC2  pfet_01v8_lvt 4    1    VPG    VPC    NX2
+    MS1   pfet_01v8_lvt 0.42 20   STARTB VPG    VDDA
 }
 # MIM capacitors: name, W, L, top plate
 set MIMS {
+    CS 7  7  STARTB
     CC 15 15 IB
-    CS 5  5  STARTB
 }
 
-# Channel tracks from the top. Nets of the pfet side sit high, and the nets of the pair and
-# of the first nfets lowest, so that drops from the two sides do not meet in the channel.
+# Channel tracks from the top. The mirror's nets sit highest, so that of the drops from below
+# only those of the gate lines can meet its trunks, and the resistors' and pair's nets
+# lowest, below every net of the pfet row above them. VPG has no other gate line beside it,
+# and STARTB runs between two nets that stay still during start-up.
 set TRACKS {
-    VDDA NX1 NX2 NX3 NXV NXR NXB NXK PB NSE NKE IBCMP VPC VCG STARTB IB IREF RSTB EN ENB
-    RST VPTAT VX VG1 RBOT RAMP VHALF VPG VNC NG ND2 NR VSSA
+    VDDA NX1 NX2 NX3 NXV NXR NXK VPG PB VPC IB VCG NSE NKE IBCMP IREF RSTB EN ENB VG1 VHALF
+    VNC NB RST STARTB RBOT RAMP NG ND2 VPTAT VX NR VSSA
 }
 set PORTS {VDDA VSSA EN ENB RST RAMP VPTAT VHALF IBCMP VX VG1}
 
 # FLOORPLAN
 set RING_LEFT 2.0
 set RING_BOTTOM 2.0
-set RES_PITCH 1.6
+set RES_PITCH 0.9
 set RES_X0 4.5
-set PAIR_PITCH_X [expr {$PAIR_L + 3.0}]           ;# room for a tap strip between columns
+set PAIR_PITCH_X [expr {2 * $PAIR_L + 3.0}]       ;# room for a tap strip between columns
 set PAIR_PITCH_Y [expr {$PAIR_W + 1.4}]
-set MIRROR_PITCH_X [expr {$MIRROR_L + 3.0}]
+set MIRROR_PITCH_X [expr {$MIRROR_L + 1.6}]
 set MIRROR_PITCH_Y [expr {$MIRROR_W + 1.2}]
 set TRACK_PITCH 0.7
-set DEVICE_SLOT 3.2
-set PFET_OFFSET 3.5                                ;# keeps pfet drops clear of the pair's trunks
+set DEVICE_SLOT 2.6
+set DEVICE_GAP 0.6
+set MIRROR_GAP 1.0                                 ;# from the pfet row to the mirror's first tap strip
 
 # HELPERS
 proc grid {value} {
@@ -155,11 +176,12 @@ proc gate_reach {model} {
     return [expr {[string match pfet* $model] ? 0.32 : 0.275}]
 }
 
-proc mos_place {model w l x y side} {
+proc mos_place {model w l x y side {fingers 1}} {
     set topc [expr {$side eq "top"}]
-    set shift [expr {([gate_reach $model] + 0.035) / 2.0 * ($topc ? 1 : -1)}]
-    place $model $x [expr {$y + $shift}] [list w $w l $l nf 1 guard 0 topc $topc botc [expr {!$topc}]]
-    return [expr {$y + ($topc ? 1 : -1) * ($w / 2.0 + [gate_reach $model])}]
+    set botc [expr {$side eq "bottom"}]
+    set shift [expr {([gate_reach $model] + 0.035) / 2.0 * ($topc - $botc)}]
+    place $model $x [expr {$y + $shift}] [list w $w l $l nf $fingers guard 0 topc $topc botc $botc]
+    return [expr {$y + ($topc - $botc) * ($w / 2.0 + [gate_reach $model])}]
 }
 
 # A MOS with one finger, its channel centred on x, y. Returns its pins: drain on the left,
@@ -180,15 +202,15 @@ proc mos {model w l x y side} {
 # with gate contacts up, or the top edge with gate contacts down. Returns the pins of each
 # device with its nets, and the right end of the row.
 proc device_row {devices x edge side} {
-    global DEVICE_SLOT
+    global DEVICE_SLOT DEVICE_GAP
     set pins {}
     foreach {name model w l drain gate source} $devices {
-        set centre [expr {$x + $l / 2.0 + 1.0}]
+        set centre [expr {$x + $l / 2.0 + $DEVICE_GAP}]
         set y [expr {$side eq "top" ? $edge + $w / 2.0 : $edge - $w / 2.0}]
         set device [mos $model $w $l $centre $y $side]
         lappend pins [list $device $drain $gate $source]
         set right [expr {$l < 0.9 ? [lindex [dict get $device G] 0] + 0.2 : $centre + $l / 2.0 + 0.3}]
-        set x [expr {max($right + 1.0, $x + $DEVICE_SLOT)}]
+        set x [expr {max($right + $DEVICE_GAP, $x + $DEVICE_SLOT)}]
     }
     return [list $pins $x]
 }
@@ -238,11 +260,12 @@ proc drop {net x y {from m1}} {
 
 proc drop_high {net x y {from m2}} {
     set target [track_y $net]
-    if {$from eq "m2"} {
+    if {$from eq "m1"} {via 1 $x $y}
+    if {$from ne "m4"} {
         via 2 $x $y
         rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        via 3 $x $y
     }
-    if {$from ne "m4"} {via 3 $x $y}
     rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $target
     via 3 $x $target
     reach $net $x
@@ -285,43 +308,93 @@ proc tap_strip {kind x bottom ring_y} {
     rect ${kind}sd [expr {$x - 0.205}] [expr {$bottom - 0.2}] [expr {$x + 0.205}] $ring_y
 }
 
-# Unit array with a ring of dummies. Each unit's drain, gate and source go to vertical
-# metal2 trunks over its column, one trunk a net, and the trunks drop into the channel.
-# Trunk order keeps drains left of sources, so the two metal1 stubs of a unit never meet.
-proc unit_array {model w l map legend x0 y0 pitch_x pitch_y trunks dummy_net ring_y} {
+# UNIT DEVICES
+# Each returns the pins of one device as {net x y}, x on the net's trunk. An empty source
+# is the middle node of a unit of two halves, carried on metal1 to the next device's drain.
+
+# Pair unit of two fingers: the drain in the middle, the sources outside joined under the
+# unit, and the two gate contacts bridged over the drain
+proc pair_device {x y drain gate source trunks} {
+    global PAIR_W PAIR_L
+    set gate_y [mos_place nfet_01v8 $PAIR_W $PAIR_L $x $y top 2]
+    set outer [expr {$PAIR_L + 0.29}]
+    set bottom [expr {$y - $PAIR_W / 2.0}]
+    set bar_y [expr {$bottom - 0.325}]
+    rect m1 [expr {$x - 0.2}] [expr {$gate_y - 0.115}] [expr {$x + 0.2}] [expr {$gate_y + 0.115}]
+    foreach side {-1 1} {
+        set contact [expr {$x + $side * $outer}]
+        rect m1 [expr {$contact - 0.115}] [expr {$bar_y - 0.125}] [expr {$contact + 0.115}] $bottom
+    }
+    rect m1 [expr {$x - $outer - 0.115}] [expr {$bar_y - 0.125}] [expr {$x + $outer + 0.115}] [expr {$bar_y + 0.125}]
+    set xd [expr {$x + [dict get $trunks $drain]}]
+    rect m1 $x [expr {$y - 0.115}] $xd [expr {$y + 0.115}]
+    return [list [list $drain $xd $y] [list $gate [expr {$x + [dict get $trunks $gate]}] $gate_y] \
+        [list $source [expr {$x + [dict get $trunks $source]}] $bar_y]]
+}
+
+# Mirror half: drain stub from the left contact, source stub from the right one
+proc mirror_device {x y drain gate source trunks} {
+    global MIRROR_W MIRROR_L MIRROR_PITCH_X
+    mos_place pfet_01v8_lvt $MIRROR_W $MIRROR_L $x $y none
+    # The gate contact is a short tab under the gate trunks rather than the generator's strip
+    # along the whole gate, which keeps the gate lines' wiring small.
+    set top [expr {$y + $MIRROR_W / 2.0}]
+    set gate_y [expr {$top + 0.32}]
+    rect poly [expr {$x + 0.55}] $top [expr {$x + 3.65}] [expr {$top + 0.485}]
+    rect polycont [expr {$x + 0.6}] [expr {$top + 0.235}] [expr {$x + 3.6}] [expr {$top + 0.405}]
+    rect viali [expr {$x + 0.6}] [expr {$top + 0.235}] [expr {$x + 3.6}] [expr {$top + 0.405}]
+    rect li [expr {$x + 0.52}] [expr {$top + 0.235}] [expr {$x + 3.68}] [expr {$top + 0.405}]
+    rect m1 [expr {$x + 0.54}] [expr {$top + 0.205}] [expr {$x + 3.66}] [expr {$top + 0.435}]
+    set edge [expr {$MIRROR_L / 2.0 + 0.145}]
+    set pins [list [list $gate [expr {$x + [dict get $trunks $gate]}] $gate_y]]
+    if {$drain ne ""} {
+        set xd [expr {$x + [dict get $trunks $drain]}]
+        rect m1 [expr {$x - $edge}] [expr {$y - 0.115}] $xd [expr {$y + 0.115}]
+        lappend pins [list $drain $xd $y]
+    }
+    if {$source eq ""} {
+        rect m1 [expr {$x + $edge}] [expr {$y - 0.115}] [expr {$x + $MIRROR_PITCH_X - $edge}] [expr {$y + 0.115}]
+    } else {
+        set xs [expr {$x + [dict get $trunks $source]}]
+        rect m1 $xs [expr {$y - 0.115}] [expr {$x + $edge}] [expr {$y + 0.115}]
+        lappend pins [list $source $xs $y]
+    }
+    return $pins
+}
+
+# UNIT ARRAY
+# Units of a map with a ring of dummy devices. A unit of two halves takes two columns, the
+# first half's source joined to the second half's drain. Each pin goes up a via to a
+# vertical metal2 trunk over its column, one trunk a net, and the trunks drop into the channel.
+proc unit_array {draw map legend halves x0 y0 pitch_x pitch_y trunks dummy_net ring_y} {
     set rows [llength $map]
-    set columns [string length [lindex $map 0]]
+    set columns [expr {$halves * [string length [lindex $map 0]]}]
     # Tap strips between the columns, up to the ring, for the latch-up distance
     for {set column -1} {$column <= $columns + 1} {incr column} {
         set x [expr {$x0 + ($column + 0.5) * $pitch_x}]
-        tap_strip [expr {$dummy_net eq "VDDA" ? "n" : "p"}] $x [expr {$y0 - $w / 2.0}] $ring_y
+        tap_strip [expr {$dummy_net eq "VDDA" ? "n" : "p"}] $x [expr {$y0 - $pitch_y / 2.0 + 0.6}] $ring_y
     }
-    set edge [expr {$l / 2.0 + 0.145}]
     set reach [dict create]
+    set vias [dict create]
     for {set row -1} {$row <= $rows} {incr row} {
         for {set column -1} {$column <= $columns} {incr column} {
-            set letter "-"
+            set nets [list $dummy_net $dummy_net $dummy_net]
             if {$row >= 0 && $row < $rows && $column >= 0 && $column < $columns} {
-                set letter [string index [lindex $map [expr {$rows - 1 - $row}]] $column]
+                set letter [string index [lindex $map [expr {$rows - 1 - $row}]] [expr {$column / $halves}]]
+                if {$letter ne "-"} {
+                    lassign [dict get $legend $letter] drain gate source
+                    set half [expr {$column % $halves}]
+                    set nets [list [expr {$half == 0 ? $drain : ""}] $gate [expr {$half == $halves - 1 ? $source : ""}]]
+                }
             }
-            if {$letter eq "-"} {
-                set nets [list $dummy_net $dummy_net $dummy_net]
-            } else {
-                set nets [dict get $legend $letter]
-            }
-            lassign $nets drain gate source
             set x [expr {$x0 + ($column + 1) * $pitch_x}]
             set y [expr {$y0 + ($row + 1) * $pitch_y}]
-            set gate_y [mos_place $model $w $l $x $y top]
-            set xd [expr {$x + [dict get $trunks $drain]}]
-            set xg [expr {$x + [dict get $trunks $gate]}]
-            set xs [expr {$x + [dict get $trunks $source]}]
-            rect m1 [expr {$x - $edge}] [expr {$y - 0.115}] $xd [expr {$y + 0.115}]
-            rect m1 $xs [expr {$y - 0.115}] [expr {$x + $edge}] [expr {$y + 0.115}]
-            via 1 $xd $y
-            if {$xs != $xd} {via 1 $xs $y}
-            via 1 $xg $gate_y
-            foreach {net px py} [list $drain $xd $y $source $xs $y $gate $xg $gate_y] {
+            foreach pin [$draw $x $y {*}$nets $trunks] {
+                lassign $pin net px py
+                if {![dict exists $vias "$px $py"]} {
+                    via 1 $px $py
+                    dict set vias "$px $py" 1
+                }
                 set key [list $net [grid $px]]
                 if {[dict exists $reach $key]} {
                     lassign [dict get $reach $key] low high
@@ -335,7 +408,7 @@ proc unit_array {model w l map legend x0 y0 pitch_x pitch_y trunks dummy_net rin
     return $reach
 }
 
-# Trunks of an array drop into the channel from their far end
+# Trunks of an array drop into the channel from their near end
 proc drop_trunks {reach} {
     global TRACK_TOP
     dict for {key span} $reach {
@@ -346,41 +419,6 @@ proc drop_trunks {reach} {
     }
 }
 
-# Resistor units are spread over half the array by largest remainder, and that half is
-# mirrored about the middle, which gives each string its centroid there. A string with an
-# odd count takes the centre unit, so only one may have one.
-proc res_sequence {counts} {
-    set total 0
-    foreach {name count} $counts {incr total $count}
-    set centre {}
-    set half {}
-    foreach {name count} $counts {
-        if {$count % 2} {
-            if {$centre ne ""} {error "more than one string with an odd count: $centre and $name"}
-            set centre $name
-        }
-        dict set half $name [expr {$count / 2}]
-    }
-    set size [expr {$total / 2}]
-    set placed [dict create]
-    foreach {name count} $counts {dict set placed $name 0}
-    set sequence {}
-    for {set index 0} {$index < $size} {incr index} {
-        set best ""
-        set most -1e9
-        dict for {name want} $half {
-            set deficit [expr {double($want) * ($index + 1) / $size - [dict get $placed $name]}]
-            if {$deficit > $most && [dict get $placed $name] < $want} {
-                set most $deficit
-                set best $name
-            }
-        }
-        dict incr placed $best
-        lappend sequence $best
-    }
-    return [concat [lreverse $sequence] $centre $sequence]
-}
-
 # START
 load ladrem_core
 snap internal
@@ -388,44 +426,35 @@ set CELLS [dict create]
 
 # HEIGHTS
 # The resistor units set the height of the substrate ring, the channel sits on top of it
-# and the nwell on top of the channel. The generator draws a unit 0.16 um short of its
-# length, plus a 2.13 um contact head at each end.
+# and the nwell, as high as the mirror array, on top of the channel. The generator draws a unit 0.16 um short of its
+# length, plus a 2.13 um contact head at each end. Each string has a link track at each end.
+set link_index {a 0 b 1 U 2 L 3 X 4}
+set links [dict size $link_index]
 set res_half [expr {($RES_L - 0.16) / 2.0 + 2.13}]
-set RES_Y [expr {$RING_BOTTOM + $res_half + 5.0}]
+set RES_Y [expr {$RING_BOTTOM + $res_half + 1.8 + $links * 0.8}]
 set pad_top [expr {$RES_Y + $res_half}]
 set pad_bottom [expr {$RES_Y - $res_half}]
-set end_y [expr {$pad_top + 0.8 + 4 * 0.8}]
+set end_y [expr {$pad_top + 0.8 + $links * 0.8}]
 set RING_TOP [expr {$end_y + 1.4}]
 set CHANNEL_BOTTOM [expr {$RING_TOP + 1.6}]
 set TRACK_TOP [expr {$CHANNEL_BOTTOM + ([llength $TRACKS] - 1) * $TRACK_PITCH}]
 set NWELL_BOTTOM [expr {$TRACK_TOP + 1.6}]
+set mirror_rows [llength $MIRROR_MAP]
+set mirror_y0 [expr {$NWELL_BOTTOM + 1.5 + $MIRROR_W / 2.0}]
+set NWELL_TOP [expr {$mirror_y0 + ($mirror_rows + 1) * $MIRROR_PITCH_Y + $MIRROR_W / 2.0 + 0.5 + 1.2}]
 
 # RESISTOR ARRAY
-# R_B1, R_PTAT (with its mid-tap) and R_B2 interleaved in one row with dummies at both
-# ends. Each string runs through its units in order of position, alternating ends, so its
-# links at the top and at the bottom never overlap and each string needs one track a side.
-set counts [list RB1 $RB1_UNITS RP $RPTAT_UNITS RB2 $RB2_UNITS]
-set sequence [res_sequence $counts]
-set sequence [concat [lrepeat $RES_DUMMIES DUMMY] $sequence [lrepeat $RES_DUMMIES DUMMY]]
-
-set position 0
-set strings [dict create RB1 {} RPU {} RPL {} RB2 {} DUMMY {}]
-set rp_count 0
-foreach name $sequence {
+# R_B1, R_PTAT and R_B2 interleaved in one row with dummies at both ends. Each string runs
+# through its units in order of position, alternating ends, so its links at the top and at
+# the bottom never overlap and each string needs one track a side.
+set strings [dict create a {} b {} U {} L {} X {} - {}]
+for {set position 0} {$position < [string length $RES_MAP]} {incr position} {
     set x [expr {$RES_X0 + $position * $RES_PITCH}]
     place $RES_DEVICE $x $RES_Y [list l $RES_L nx 1 guard 0]
-    # Units of R_PTAT go to its upper and lower halves as U L L U, so the halves share a centroid
-    if {$name eq "RP"} {
-        set name [expr {$rp_count % 4 == 1 || $rp_count % 4 == 2 ? "RPL" : "RPU"}]
-        incr rp_count
-    }
-    dict lappend strings $name $x
-    incr position
+    dict lappend strings [string index $RES_MAP $position] $x
 }
-set res_right [expr {$RES_X0 + ($position - 1) * $RES_PITCH}]
+set res_right [expr {$RES_X0 + ([string length $RES_MAP] - 1) * $RES_PITCH}]
 
-# Link tracks, one a string at each end of the array
-set link_index {RB1 0 RPU 1 RPL 2 RB2 3}
 proc link_y {side name} {
     global pad_top pad_bottom link_index
     set index [dict get $link_index $name]
@@ -447,15 +476,18 @@ proc res_link {name side x1 x2} {
     rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
-# A string end goes to the ring for VSSA, or up past the link tracks into the channel
+# A string end goes to the ring for VSSA, or into the channel: up past the link tracks from
+# the top, and on metal4 over the array from the bottom
 proc res_end {x side net} {
     global pad_top pad_bottom end_y RING_TOP RING_BOTTOM
     set pad [expr {$side eq "top" ? $pad_top : $pad_bottom}]
     if {$net eq "VSSA"} {
         rect m1 [expr {$x - 0.18}] $pad [expr {$x + 0.18}] [expr {$side eq "top" ? $RING_TOP : $RING_BOTTOM}]
-    } else {
+    } elseif {$side eq "top"} {
         rect m1 [expr {$x - 0.18}] $pad [expr {$x + 0.18}] $end_y
         drop $net $x $end_y
+    } else {
+        drop_high $net $x [expr {$pad + 1.0}] m1
     }
 }
 
@@ -470,42 +502,38 @@ proc res_string {name units side first last} {
 
 # The lower half of R_PTAT runs from right to left, so VHALF links the two rightmost units
 # of R_PTAT, on the side where the upper half ends.
-set upper [dict get $strings RPU]
-set lower [lreverse [dict get $strings RPL]]
+set upper [dict get $strings U]
+set lower [lreverse [dict get $strings L]]
 set tap_side [expr {[llength $upper] % 2 ? "bottom" : "top"}]
-res_string RB1 [dict get $strings RB1] top NR VSSA
-res_string RPU $upper top VPTAT ""
-res_string RPL $lower $tap_side "" VSSA
-res_string RB2 [dict get $strings RB2] top VX RBOT
-foreach x [dict get $strings DUMMY] {
+res_string a [dict get $strings a] top NR VSSA
+res_string b [dict get $strings b] top NR VSSA
+res_string U $upper top VPTAT ""
+res_string L $lower $tap_side "" VSSA
+res_string X [dict get $strings X] top VX RBOT
+foreach x [dict get $strings -] {
     res_end $x top VSSA
     res_end $x bottom VSSA
 }
-res_link RPL $tap_side [lindex $upper end] [lindex $lower 0]
+res_link L $tap_side [lindex $upper end] [lindex $lower 0]
 set tap_x [expr {([lindex $upper end] + [lindex $lower 0]) / 2.0}]
-set tap_y [link_y $tap_side RPL]
+set tap_y [link_y $tap_side L]
 
-# PTAT PAIR
-set PAIR_TRUNKS {ND2 -0.9 NG -0.3 NR 0.3 VSSA 0.9}
-set pair_rows [llength $PAIR_MAP]
-set pair_columns [string length [lindex $PAIR_MAP 0]]
-set pair_x0 [expr {$res_right + 5.5}]
-set pair_top_y [expr {$RING_TOP - 1.5 - $PAIR_W / 2.0 - 0.44}]
-set pair_y0 [expr {$pair_top_y - ($pair_rows + 1) * $PAIR_PITCH_Y}]
-set pair_reach [unit_array nfet_01v8 $PAIR_W $PAIR_L $PAIR_MAP $PAIR_LEGEND $pair_x0 $pair_y0 \
-    $PAIR_PITCH_X $PAIR_PITCH_Y $PAIR_TRUNKS VSSA $RING_TOP]
-set pair_right [expr {$pair_x0 + ($pair_columns + 1) * $PAIR_PITCH_X + $PAIR_L / 2.0 + 0.3}]
-set pair_bottom [expr {$pair_y0 - $PAIR_W / 2.0 - 0.13}]
+# NFET ROW
+# Top-aligned under the ring right of the resistors, gates down, sources on VSSA straight up
+# to the ring, which is near enough to tap every nfet
+lassign [device_row $NFETS [expr {$res_right + 2.0}] [expr {$RING_TOP - 1.2}] bottom] nfet_pins nfet_right
 
 # MIM CAPACITORS
-# The top plate is reached on metal4 over the capacitor, the bottom plate through the
-# generator's own metal4 strip on the right. The generator puts the plate 0.73 um left of
-# the cell origin and that strip 0.67 um right of the plate.
-set cap_x [expr {$pair_x0 + 2.0}]
-set cap_top $pair_bottom
+# Under the nfet row. The top plate is reached on metal4 over the capacitor, the bottom
+# plate through the generator's own metal4 strip on the right. The generator puts the
+# plate 0.73 um left of the cell origin and that strip 0.67 um right of the plate.
+set tallest 0
+foreach {name model w l drain gate source} $NFETS {set tallest [expr {max($tallest, $w)}]}
+set cap_x [expr {$res_right + 3.0}]
+set cap_top [expr {$RING_TOP - 1.2 - $tallest - 2.0}]
 set mim_drops {}
 foreach {name w l net} $MIMS {
-    set cap_y [expr {$cap_top - 2.0 - $l / 2.0 - 0.2}]
+    set cap_y [expr {$cap_top - $l / 2.0}]
     set x [expr {$cap_x + $w / 2.0 + 0.73}]
     place cap_mim_m3_1 $x $cap_y [list w $w l $l]
     lappend mim_drops [list $net [expr {$x - 0.73}] $cap_y]
@@ -513,41 +541,34 @@ foreach {name w l net} $MIMS {
     set cap_x [expr {$cap_x + $w + 4.0}]
 }
 
-# NFET ROW
-# Bottom-aligned on a VSSA rail, gates up towards the channel
-set tallest 0
-foreach {name model w l drain gate source} $NFETS {set tallest [expr {max($tallest, $w)}]}
-set row_base [expr {$RING_TOP - 2.0 - $tallest}]
-set rail_y [expr {$row_base - 0.8}]
-lassign [device_row $NFETS [expr {$pair_right + 2.0}] $row_base top] nfet_pins nfet_right
-set RING_RIGHT [expr {$nfet_right + 1.5}]
-
-# The rail is a substrate tap too, which keeps every nfet within the latch-up distance,
-# and joins the last tap strip of the pair.
-set last_strip [expr {$pair_x0 + ($pair_columns + 1.5) * $PAIR_PITCH_X}]
-box values [um [expr {$last_strip - 0.085}]] [um [expr {$rail_y - 0.085}]] [um [expr {$RING_RIGHT - 0.5}]] [um [expr {$rail_y + 0.085}]]
-sky130::subconn_draw
-rect mcon [expr {$last_strip + 0.5}] [expr {$rail_y - 0.085}] [expr {$RING_RIGHT - 0.5}] [expr {$rail_y + 0.085}]
-rect m1 [expr {$last_strip - 0.2}] [expr {$rail_y - 0.2}] $RING_RIGHT [expr {$rail_y + 0.2}]
+# PTAT PAIR
+set PAIR_TRUNKS {ND2 -1.5 NG -0.9 NR 0.9 VSSA 1.5}
+set pair_rows [llength $PAIR_MAP]
+set pair_columns [string length [lindex $PAIR_MAP 0]]
+set pair_x0 [expr {$nfet_right + 1.0 + $PAIR_PITCH_X / 2.0}]
+set pair_top_y [expr {$RING_TOP - 1.5 - $PAIR_W / 2.0 - 0.44}]
+set pair_y0 [expr {$pair_top_y - ($pair_rows + 1) * $PAIR_PITCH_Y}]
+set pair_reach [unit_array pair_device $PAIR_MAP $PAIR_LEGEND 1 $pair_x0 $pair_y0 \
+    $PAIR_PITCH_X $PAIR_PITCH_Y $PAIR_TRUNKS VSSA $RING_TOP]
+set RING_RIGHT [expr {$pair_x0 + ($pair_columns + 1.5) * $PAIR_PITCH_X + 1.0}]
 
 # SUBSTRATE RING
 ring psub $RING_LEFT $RING_BOTTOM $RING_RIGHT $RING_TOP
 
-# PMOS MIRROR ARRAY
-set MIRROR_TRUNKS {NX1 -3.3 NX2 -2.7 NX3 -2.1 NXV -1.5 NXR -0.9 NXB -0.3 NXK 0.3 VCG 0.9 VPC 1.5 VPG 2.1 PB 2.7 VDDA 3.3}
-set mirror_rows [llength $MIRROR_MAP]
-set mirror_columns [string length [lindex $MIRROR_MAP 0]]
-set mirror_x0 [expr {$RING_LEFT + 1.0 + $MIRROR_PITCH_X / 2.0}]
-set mirror_y0 [expr {$NWELL_BOTTOM + 1.5 + $MIRROR_W / 2.0}]
-set NWELL_TOP [expr {$mirror_y0 + ($mirror_rows + 1) * $MIRROR_PITCH_Y + $MIRROR_W / 2.0 + 0.5 + 1.2}]
-set mirror_reach [unit_array pfet_01v8_lvt $MIRROR_W $MIRROR_L $MIRROR_MAP $MIRROR_LEGEND $mirror_x0 $mirror_y0 \
-    $MIRROR_PITCH_X $MIRROR_PITCH_Y $MIRROR_TRUNKS VDDA $NWELL_TOP]
-set mirror_right [expr {$mirror_x0 + ($mirror_columns + 1) * $MIRROR_PITCH_X + $MIRROR_L / 2.0 + 0.3}]
-
 # PFET ROW
-# Top-aligned under the ring, sources on VDDA straight up to it, gates down
-lassign [device_row $PFETS [expr {$mirror_right + $PFET_OFFSET}] [expr {$NWELL_TOP - 1.2}] bottom] pfet_pins pfet_right
-set NWELL_RIGHT [expr {$pfet_right + 1.5}]
+# Bottom-aligned over the ring above the resistors, gates up, sources on VDDA straight down
+# to the ring
+lassign [device_row $PFETS [expr {$RING_LEFT + 1.5}] [expr {$NWELL_BOTTOM + 1.2}] top] pfet_pins pfet_right
+
+# PMOS MIRROR ARRAY
+# Over the nfet row and the pair. The gate trunks sit under the gate tabs, with no two gate
+# lines side by side.
+set MIRROR_TRUNKS {NX1 -3.3 NX2 -2.7 NX3 -2.1 NXV -1.5 NXR -0.9 IB -0.3 NXK 0.3 VPG 0.9 PB 1.5 VCG 2.1 VDDA 2.7 VPC 3.3}
+set mirror_columns [expr {2 * [string length [lindex $MIRROR_MAP 0]]}]
+set mirror_x0 [expr {$pfet_right + $MIRROR_GAP + $MIRROR_PITCH_X / 2.0}]
+set mirror_reach [unit_array mirror_device $MIRROR_MAP $MIRROR_LEGEND 2 $mirror_x0 $mirror_y0 \
+    $MIRROR_PITCH_X $MIRROR_PITCH_Y $MIRROR_TRUNKS VDDA $NWELL_TOP]
+set NWELL_RIGHT [expr {$mirror_x0 + ($mirror_columns + 1.5) * $MIRROR_PITCH_X + 1.0}]
 
 # NWELL RING
 ring nwell $RING_LEFT $NWELL_BOTTOM $NWELL_RIGHT $NWELL_TOP
@@ -569,8 +590,8 @@ proc wire_device {entry rail_net rail_y} {
         }
     }
 }
-foreach entry $nfet_pins {wire_device $entry VSSA $rail_y}
-foreach entry $pfet_pins {wire_device $entry VDDA $NWELL_TOP}
+foreach entry $nfet_pins {wire_device $entry VSSA $RING_TOP}
+foreach entry $pfet_pins {wire_device $entry VDDA $NWELL_BOTTOM}
 
 # Capacitor plates and the mid-tap over the other wiring on metal4
 foreach entry $mim_drops {
