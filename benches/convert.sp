@@ -1,5 +1,6 @@
 Ladrem whole conversion, transistors with the controller in d_cosim
 
+.include ../spice/ladrem_core.spice
 .include ../spice/ladrem_analog.spice
 
 * TIMING

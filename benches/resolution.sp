@@ -1,5 +1,6 @@
 Ladrem pulse width at -40 and 120 C and the temperature step of one count
 
+.include ../spice/ladrem_core.spice
 .include ../spice/ladrem_analog.spice
 
 .param vdd=1.8

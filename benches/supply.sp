@@ -1,5 +1,6 @@
 Ladrem pulse width against supply and temperature at 27 C
 
+.include ../spice/ladrem_core.spice
 .include ../spice/ladrem_analog.spice
 
 * SUPPLY

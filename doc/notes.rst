@@ -244,6 +244,14 @@ met on the first drawing, the others on its redraw for the final schematic.
   extracted core now starts in 15.7 us at slow (Extracted core in the whole circuit).
 
 Both drawings matched LVS at their first extraction, with 11 ports, and no LVS error was met.
+* **The ramp started on a pedestal in the extracted core.** IREF ran beside RSTB in the channel
+  and coupled 10.5 fF to it, so RSTB's rise at the start of the ramp put about 19 fC on the ramp.
+  RAMP stood 0.5 mV up 10 ns after SEN fell, and the calibrated error was +1.1 LSB at every corner
+  with the calibration drift at +2.8 to +3.6 LSB (convert and drift benches, extracted core). A
+  first reorder that only moved IREF away made it 0.64 mV, because RST's coupling to RAMP, which
+  had partly cancelled it, fell too. RST and RSTB now run between EN and ENB, which are still
+  during a conversion, IREF's largest coupling is to ENB, and the pedestal is -0.03 mV (convert
+  bench, tt, extracted core).
 
 Schematics
 ----------

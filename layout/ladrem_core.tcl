@@ -115,10 +115,12 @@ set MIMS {
 # Channel tracks from the top. The mirror's nets sit highest, so that of the drops from below
 # only those of the gate lines can meet its trunks, and the resistors' and pair's nets
 # lowest, below every net of the pfet row above them. VPG has no other gate line beside it,
-# and STARTB runs between two nets that stay still during start-up.
+# and STARTB runs between two nets that stay still during start-up. RST and RSTB run between
+# EN and ENB, which stay still during a conversion, because their edges at the start of the ramp
+# put charge on IREF and RAMP.
 set TRACKS {
-    VDDA NX1 NX2 NX3 NXV NXR NXK VPG PB VPC IB VCG NSE NKE IBCMP IREF RSTB EN ENB VG1 VHALF
-    VNC NB RST STARTB RBOT RAMP NG ND2 VPTAT VX NR VSSA
+    VDDA NX1 NX2 NX3 NXV NXR NXK VPG PB VPC IB VCG NSE NKE IBCMP IREF ENB RSTB RST EN VG1
+    VHALF VNC NB STARTB RBOT RAMP NG ND2 VPTAT VX NR VSSA
 }
 set PORTS {VDDA VSSA EN ENB RST RAMP VPTAT VHALF IBCMP VX VG1}
 

@@ -1,5 +1,5 @@
 * The whole analog macro: core, ramp capacitor, threshold tap, comparator and enable latch.
-.include ladrem_core.spice
+* The core comes from ladrem_core.spice, or from its extraction, included beside this file.
 
 .subckt ladrem_analog VDDA VSSA SEN HALF CLR EN
 xcore VDDA VSSA EN ENB RST RAMP VPTAT VHALF IBCMP VGS VGS ladrem_core
