@@ -31,8 +31,8 @@ Serious findings of the plan review
      - The tilt of I_REF that straightens the transfer lowers the width's slope, so 22 pF at 250 nA
        gave 0.53 to 0.56 C per count.
      - high
-     - The measured best tilt is larger than planned (about +1300 ppm/K), so the ramp capacitor is
-       32 pF at about 205 nA.
+     - The first cut's best tilt was +1300 ppm/K with 32 pF at about 205 nA. With the pair's hot-end
+       leakage cut the tilt is +530 ppm/K, and 26 pF at about 210 nA gives 0.41 C per count.
      - resolution bench, row resolution; linearity bench beside it
    * - Bias-line settling
      - Lines of several pF at 100 nA a branch had time constants of 5 to 20 us, and a deficit of I_REF
@@ -90,15 +90,17 @@ Cases of the second reading
      - The calibration is taken at one temperature and used across the range, while the comparator
        delay and the offset's share of the ramp both move with temperature.
      - high
-     - None yet. The drift bench measured d at -40, 27 and 120 C on each corner. It moves by about
-       2 counts at typical, which breaks the 2 LSB limit.
+     - The comparator now holds its delay at both thresholds, which took the ramp's bend out of d.
+       d still moves by 0.76 to 0.94 count over the range with the extracted core, because the
+       comparator slows when hot and its bias is nearly flat, so the row misses by 0.15 LSB at slow.
      - drift bench; project row calibration_drift, open
    * - Noise stored in d
      - The two calibration conversions carry threshold and current noise into d, which stays in every
        code until the next reset, and transient runs are silent.
      - high
-     - None yet. The noise bench estimates 3 sigma of the calibrated error from .noise. Flicker noise
-       of the mirror units dominates, well over the share of the budget that is left.
+     - None yet. The noise bench estimates 3 sigma of the noise in d from .noise. The comparator's
+       white noise over its delay and the tap's thermal noise dominate, and only averaging many
+       calibration pairs would meet the row.
      - noise bench; project row calibration_noise, open
    * - One conversion hides quantisation
      - A single conversion's quantisation term can cancel up to 1 LSB of analog error, so a corner
@@ -133,13 +135,17 @@ clean clone and a fixed-seed sample of single mirror units. Figures in the fixes
        which bent the ramp and made the delay follow VTH, so the pair is now pfet_01v8 with twice
        the bias. The slow figure was mostly the bench's own time step, which could move the trip
        by up to 90 ns, so every simulation runs with chgtol = 1e-16. The analog error is now -0.02,
-       +0.05 and -0.07 LSB at tt, slow and fast (convert bench, schematic).
+       +0.05 and -0.07 LSB at tt, slow and fast (convert bench, schematic), and -0.25, -0.22 and
+       -0.27 LSB with the extracted core, once RST and RSTB were routed away from IREF.
      - rows conversion_typical and calibration; project row calibration_drift
    * - Tilt multiplies the mismatch
      - With +1300 ppm/K in I_REF the ratio's relative slope is 0.002/K, so 1.03% of ratio spread
        read as 5.1 C against 4 C.
      - high
-     - See the mismatch record (runs, "Mismatch row").
+     - The pair's drain junctions were halved (two fingers, a smaller cascode), which took the
+       hot-end bend of V_PTAT that forced the tilt, so the tilt fell to +530 ppm/K. Every mirror
+       unit is two 0.5/20 devices in series, and the pair is 2:16. Sigma is 2.20 C (mismatch
+       bench, tt, 30 samples, extracted core).
      - row mismatch
    * - Correlated noise added as independent
      - The noise estimate added V_PTAT and I_REF noise powers although both come from the VPG line,

@@ -209,3 +209,79 @@ one count is 0.32 mV. The calibrated code combines three crossings (N − 2 N_ha
 the crossings are independent this adds 1.3 LSB rms to the code, about as much as the 1.37 LSB of
 the core's noise in the present estimate. This is an estimate from .noise, and it is not yet in the
 noise bench.
+
+The comparator's noise is now part of the noise bench, which records it in "Calibration noise".
+
+On the whole circuit with the extracted core
+--------------------------------------------
+
+After the mismatch rework of the core, the drawn core and chgtol = 1e-16 in every simulation, the
+clean-project run of the planted-fault check (``signoff run signoff/ladrem.toml --only faults``,
+whole specification, extracted core, the other blocks from their schematics) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+   * - calibration, error_lsb
+     - -1.247
+     - -1.222
+     - -1.273
+   * - analog error (LSB)
+     - -0.247
+     - -0.222
+     - -0.273
+   * - ramp_start_mv
+     - -0.027
+     - -0.025
+     - -0.033
+
+The first drawing of the reworked core read +2.14, +2.20 and +2.01 LSB, because the ramp started on
+a pedestal of 0.4 to 0.65 mV from RSTB's coupling to IREF (design notes, Layout). The row is met.
+
+Calibration drift
+-----------------
+
+The project row holds the error of a conversion at one of -40, 27 and 120 C with the offset taken
+at another, with one count of quantisation added, within 2 LSB. Attempt 1 is the first cut (-2.80,
+-2.25 and -3.62 LSB). Attempt 2 is the present design: the comparator above and the core of
+runs/mismatch.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist and run
+     - tt
+     - slow
+     - fast
+   * - Old core, new comparator, chgtol 1e-16 (drift bench rerun above)
+     - -1.662
+     - -1.612
+     - -1.582
+   * - New core, schematic (``signoff sim signoff/ladrem.toml drift --corner tt,slow,fast``)
+     - -1.912
+     - -1.967
+     - -1.765
+   * - New core, extracted (clean-project run of the fault check)
+     - -2.090
+     - -2.151
+     - -1.932
+
+The worst case is the offset taken at 120 C and used at -40 C. d moves by 0.89, 0.94 and 0.76
+count over the range, because the comparator's delay grows with temperature (178 ns at -40 C and
+195 ns at 27 C at the V_PTAT tap, scratch transient of the extracted circuit, tt). The new core's
+I_REF, of which IBCMP is a copy, has a tilt of +530 ppm/K against about +1300 before, so the
+comparator's bias no longer rises enough with temperature to hold its delay. The extracted core
+adds about -0.2 LSB that is common to every corner, the rest of the switches' charge on the ramp.
+
+Doubling the comparator's bias inside it (a second MNPBIAS unit, scratch netlist) moved the drift
+only from 0.94 to 0.85 count at slow and cost 1 uA, so it was not kept. A comparator bias with more
+PTAT units (4 or 5 of the 5) would follow the delay, and a scratch run of an earlier core with 3
+PTAT and 1 CTAT units took the drift row from -3.27 to -2.82 LSB at tt. It was not kept because the
+ramp bench measures the switch leakage as IBCMP minus the ramp current, which needs IBCMP to be a
+matched copy of I_REF. The next attempt is a comparator bias of PTAT units with a leakage bench that
+does not rely on that copy.
+

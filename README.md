@@ -10,7 +10,7 @@ better than 0.5 C per count from a 1.62 to 1.98 V supply and draws current only 
 ```
             +-----------+   VPG, VPC   +-----------------------------+  IREF   +-------------+
  VDDA --+-->| ptat_gen  |------------->| mirror_bank                 |-------->| ramp_switch |--+ RAMP
-        |   +-----------+   STARTB     |  I_REF = 3 PTAT + 1 CTAT    |  (ramp  | ramp_cap    |  |
+        |   +-----------+   STARTB     |  I_REF = 3 PTAT + 2 CTAT    |  (ramp  | ramp_cap    |  |
         |   +-----------+   VCG        |  R_PTAT with mid-tap        |  or     +-------------+  |
         +-->| ctat_gen  |------------->|  comparator bias IBCMP      |  dump)                   |
             +-----------+              +-----------------------------+                          |
@@ -23,33 +23,38 @@ better than 0.5 C per count from a 1.62 to 1.98 V supply and draws current only 
 
 ## Results
 
-The first cut, every block as transistors from its schematic with estimated wire loads, judged by
-`signoff run signoff/ladrem.toml`. Each figure is the worst over the corners that its row names
-(tt: 1.8 V, 27 C; slow: ss, 1.62 V, −40 C, passives high; fast: ff, 1.98 V, 120 C, passives low).
+ptat_gen, ctat_gen, mirror_bank and ramp_switch are drawn as one common-centroid core
+(`layout/ladrem_core.tcl`, 239 by 173 um), and every bench simulates its capacitance extraction.
+ramp_cap, tap_select, comparator and enable_latch are simulated from their schematics with estimated
+wire loads. Each figure is the worst over the corners that its row names (tt: 1.8 V, 27 C; slow: ss,
+1.62 V, −40 C, passives high; fast: ff, 1.98 V, 120 C, passives low), from `signoff run` on the
+configurations in `signoff/`.
 
 | Row | Limit | Figure | Run (bench, corner, netlist) | Status |
 |---|---|---|---|---|
-| conversion_typical | ±2 LSB | −1.25 LSB | convert, tt, schematic | met |
-| calibration | ±2 LSB | −3.48 LSB (slow −2.81, tt −1.25) | convert, fast, schematic | missed, pending |
-| raw_error | printed | 5.11 LSB | convert, tt, schematic | stretch |
-| nonlinearity | 1.5 C | 0.91 C | linearity, slow, schematic | met |
-| vptat_ceiling | 0.5 V | 0.481 V | linearity, fast, schematic | met |
-| resolution | 0.5 C | 0.431 C | resolution, tt, schematic | met |
-| supply_sensitivity | 2 C/V | 1.71 C/V | supply, fast at 27 C, schematic | met |
-| mismatch | 4 C sigma | 5.13 C | mismatch, tt, 30 samples, schematic | missed, pending |
-| active_current | 8 uA | 2.34 uA | convert, tt, schematic | met |
-| idle_current | 300 nA | 7.3 nA | convert, fast, schematic | met |
-| switch_leakage | 0.1 % | 0.017 % | ramp, fast, schematic | met |
-| ptat_startup | 20 us | 14.9 us | startup, slow at −40 C, schematic | met |
-| ctat_stability | 60 deg | 84.1 deg | ctat_loop, fast, schematic | met |
-| nonlinearity_stretch | 0.5 C | 0.91 C | linearity, slow, schematic | stretch, missed |
-| energy | 200 pJ | 325 pJ | convert, tt, schematic | stretch, missed |
-| calibration_drift (project) | ±2 LSB | −3.62 LSB | drift, fast, schematic | missed, pending |
-| calibration_noise (project) | 0.25 LSB | 4.33 LSB | noise, slow, schematic (estimate) | missed, pending |
+| conversion_typical | ±2 LSB | −1.25 LSB | convert, tt, extracted core | met |
+| calibration | ±2 LSB | −1.27 LSB (tt −1.25, slow −1.22) | convert, fast, extracted core | met |
+| raw_error | printed | 5.44 LSB | convert, slow, extracted core | stretch |
+| nonlinearity | 1.5 C | 0.73 C | linearity, slow, extracted core | met |
+| vptat_ceiling | 0.5 V | 0.485 V | linearity, fast, extracted core | met |
+| resolution | 0.5 C | 0.406 C | resolution, tt, extracted core | met |
+| supply_sensitivity | 2 C/V | 0.11 C/V | supply, fast at 27 C, extracted core | met |
+| mismatch | 4 C sigma | 2.20 C | mismatch, tt, 30 samples, extracted core | met |
+| active_current | 8 uA | 3.50 uA | convert, tt, extracted core | met |
+| idle_current | 300 nA | 5.5 nA | convert, fast, extracted core | met |
+| switch_leakage | 0.1 % | 0.018 % | ramp, fast, extracted core | met |
+| ptat_startup | 20 us | 17.0 us | startup, slow at −40 C, extracted core | met |
+| ctat_stability | 60 deg | 81.2 deg | ctat_loop, fast, extracted core | met |
+| nonlinearity_stretch | 0.5 C | 0.73 C | linearity, slow, extracted core | stretch, missed |
+| energy | 200 pJ | 415 pJ | convert, tt, extracted core | stretch, missed |
+| calibration_drift (project) | ±2 LSB | −2.15 LSB (tt −2.09, fast −1.93) | drift, slow, extracted core | missed, pending |
+| calibration_noise (project) | 0.25 LSB | 4.03 LSB | noise, slow, extracted core (estimate) | missed, pending |
+| vptat_ceiling (core configuration) | 0.5 V | 0.485 V | core_vptat, fast, extracted core | met |
 
-The model, the logic bench, the Icarus reset test, the controller's flow, the core's layout and the
-planted faults are not built yet. `signoff/pending` lists them with every row that misses, and CI
-prints that list. The run behind the table is recorded in `runs/first_cut.rst`.
+The drawn core has zero DRC errors in Magic and KLayout and matches its schematic in LVS
+(`signoff/ladrem_core.toml`). The model, the logic bench, the Icarus reset test and the controller's
+flow are not built yet. `signoff/pending` lists them with every row that misses, and CI prints that
+list. The attempts behind the open rows are recorded in `runs/`.
 
 ## Sign-off
 
@@ -60,28 +65,30 @@ failure is on the pending list.
 
 ## Use
 
-Two commands do all the set-up and running. Both build the netlists from the schematics and the
-controller's co-simulation library from source first.
+These commands do all the set-up and running. Each builds the netlists from the schematics, the
+core's layout and the controller's co-simulation library from source first.
 
 | Command | What it does |
 |---|---|
 | `make convert` | one whole conversion at typical with the controller in the loop, printing the code and its error |
-| `make test` | what CI runs: schematic freshness, the measurement tests, the controller's testbench, then `signoff run` and the pending list |
+| `make test` | what CI runs: the measurement tests, the controller's testbench, then `signoff run` on the drawn core's configuration and on the whole sensor's, and the pending list |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, recorded in `runs/crossings.rst` |
 
 CI calls `.ci/run`, which installs the Python packages of `requirements.txt` and calls `make test`.
-The design machine provides ngspice with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, the
-sky130A kit under `$PDK_ROOT`, and `signoff`.
+The design machine provides ngspice with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout,
+Verilator, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and `signoff`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `xschem/` | one leaf schematic per block, typed out by the Python description of the same name (`make schematics`) |
+| `xschem/` | one leaf schematic per block, drawn in xschem |
+| `layout/` | the Magic script that draws the core |
 | `spice/` | hand-written `ladrem_core.spice` and `ladrem_analog.spice` above the leaves |
 | `rtl/`, `tb/` | the controller, its d_cosim wrapper and its self-checking testbench |
 | `benches/` | ngspice decks, one per bench |
 | `ladrem/` | measurement code run as post scripts and command benches |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked rows and the pending list |
-| `doc/` | design review table and design notes |
+| `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations (whole sensor and drawn core), the locked rows and the pending list |
+| `doc/` | design review table, design notes and a picture of the core's layout |
 | `runs/` | records of sign-off runs |
