@@ -4,10 +4,11 @@ Ladrem whole conversion, transistors with the controller in d_cosim
 .include ../spice/ladrem_analog.spice
 
 * TIMING
-* start is raised once calibration has ended at every corner; the conversion then runs
-* for SETTLE (20 us) plus the ramp, and the macro idles to the end of the run.
+* start is raised once calibration has ended at every corner and at the crossings (the slowest
+* pair, ff with res and cap high at 120 C, ends near 155 us); the conversion then runs for SETTLE
+* (20 us) plus the ramp, and the macro idles to the end of the run.
 .param vdd=1.8
-.param t_start=160u
+.param t_start=180u
 
 * SUPPLIES
 * The macro and the kit buffers that drive it sit on separate sources at the same level,
@@ -63,7 +64,7 @@ boffset offset 0 v = (-16384*v(b_o14) + 8192*v(b_o13) + 4096*v(b_o12) + 2048*v(b
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100n 275u
+tran 100n 300u
 wrdata convert.txt v(SEN) v(HALF) v(EN) v(valid) v(ready) v(ovr) v(calerr) v(code) v(offset) i(vdda) v(xdut.RAMP) v(xdut.VPTAT) v(xdut.VHALF)
 .endc
 .end

@@ -112,6 +112,10 @@ Benches
   Every simulation of the models configuration now runs with chgtol = 1e-16, which roughly
   doubles the 7 s of a convert run, and the tt convert run reads -0.02 LSB with it (convert bench,
   tt, schematic).
+* **The convert run was too short at the slowest crossing.** With ff, res and cap high at 120 C the
+  pulse is 75.8 us, the calibration pair ends near 155 us, and the measured conversion left 14 us of
+  the 275 us run for the idle current, which needs 15 us (crossings run, extracted core). start now
+  rises at 180 us and the run lasts 300 us, which also keeps start clear of the calibration there.
 
 Comparator
 ----------
