@@ -48,7 +48,7 @@ Serious findings of the plan review
      - high
      - d is 15 bits signed, accepted only inside -64 to +192 counts and with no overrange, otherwise
        cal_error, ready low and a new calibration. A latch that never sets also counts as overrange.
-     - controller testbench (``make ctrl-test``), the three cases and a reset during a conversion
+     - controller testbench (``make ctrl-test``); logic bench around the model, row logic_bench
    * - Stability bench
      - Breaking the CTAT loop with an inductor and a capacitor removes M1's gate capacitance from the
        loop and overstates the margin.
@@ -168,7 +168,8 @@ clean clone and a fixed-seed sample of single mirror units. Figures in the fixes
      - medium
      - HALF resets high through a reset that is held off while EN is high, so a reset during a
        conversion reaches HALF only after CLR has cleared the latch.
-     - controller testbench, HALF checked at power-up and at every reset; row reset_test later
+     - controller testbench, HALF checked at power-up and at every reset; reset bench, row
+       reset_test (92 unknown bits before the fix, 0 after)
    * - make convert prints a count
      - A user reads a code of 1140 with no transfer to degrees.
      - low

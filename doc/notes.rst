@@ -189,6 +189,26 @@ Controller and co-simulation
 * **vlnggen named the library after a hidden file.** It takes the first argument that ends in .v, so
   the build links the wrapper under that name. It also exits 0 on failure, so the build checks that
   the library exists.
+* **HALF was unknown after reset.** With no reset of its own, HALF stayed unknown from the power-up
+  reset until the controller left CLEAR, whether the latch was on or off at power-up. The reset
+  test counts 92 unknown output bits on that version of the controller, every one of them HALF, and
+  0 on the present one, where HALF resets high once EN is low (reset bench, Icarus, scratch copy of
+  the earlier controller).
+* **A negative quotient became a large number in Verilator.** In the logic bench,
+  ``((edge - base + 4) / 2) * 25.0e-9`` gave 53.7 instead of -1.7e-6 for a negative quotient,
+  because Verilator 5.046 read the int quotient as unsigned once it met a real (Icarus gives the
+  right value). The V_PTAT/2 trip moved by almost a minute and the conversion saturated (logic
+  bench, first window sweep). The quotient now goes into an int variable before it is scaled.
+* **Moving only the V_PTAT/2 trip missed the window's edges.** Each 25 ns of that trip moves d by
+  two half counts, so d kept the parity of N_full and never landed on 384 or -128 half counts,
+  and mutants with < for <= in the window passed (scratch mutants through the logic bench). The
+  sweep now also moves the V_PTAT trip in 25 ns steps, which walks d across each edge one half
+  count at a time.
+* **The faults check would run the whole specification first.** signoff judges a fault against a
+  clean run of the same check, and under ``signoff run --only faults`` that clean run is the spec
+  check whole, every row at every corner with convert and mismatch included. We did not start it,
+  and applied the planted logic fault by hand to a scratch copy instead, where the logic bench
+  gives 106 failures. CI plants it as part of the whole run.
 
 Layout
 ------

@@ -1,11 +1,16 @@
 CTRL_RTL := rtl/ladrem_ctrl.sv
 CTRL_TB := tb/ctrl_tb.sv
 CTRL_DIR := $(BUILD)/ctrl
+MODEL_RTL := rtl/ladrem_model.sv
+RESET_TB := tb/reset_tb.sv
+LOGIC_TB := tb/logic_tb.sv
+RESET_DIR ?= $(CTRL_DIR)/reset
+LOGIC_DIR ?= $(CTRL_DIR)/logic
 COSIM_DIR := $(BUILD)/cosim
 COSIM_SHIM := $(COSIM_DIR)/shim
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
 
-.PHONY: ctrl-test ctrl-test-verilator cosim
+.PHONY: ctrl-test ctrl-test-verilator reset-test logic-test cosim
 
 # CONTROLLER TESTBENCH
 ctrl-test: $(CTRL_DIR)/ctrl_tb.vvp
@@ -22,6 +27,28 @@ ctrl-test-verilator: $(CTRL_RTL) $(CTRL_TB)
 	  -Mdir $(CTRL_DIR)/verilator -o ctrl_tb $(CTRL_RTL) $(CTRL_TB) > $(CTRL_DIR)/verilator.log
 	$(CTRL_DIR)/verilator/ctrl_tb | tee $(CTRL_DIR)/ctrl_tb_verilator.log
 	@grep -q '^failures = 0$$' $(CTRL_DIR)/ctrl_tb_verilator.log
+
+# RESET TEST IN ICARUS
+# Prints unknown_bits, which signoff judges (bench reset). vvp exits non-zero if the
+# sequence stops short.
+reset-test: $(RESET_DIR)/reset_tb.vvp
+	vvp -n $<
+
+$(RESET_DIR)/reset_tb.vvp: $(CTRL_RTL) $(MODEL_RTL) $(RESET_TB)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# LOGIC BENCH AROUND THE MODEL
+# Prints failures and checks, which signoff judges (bench logic). ZERODLY is the model's
+# computed comparator delay, which is intended. Every other warning stops the build.
+logic-test: $(LOGIC_DIR)/obj/logic_tb
+	$<
+
+$(LOGIC_DIR)/obj/logic_tb: $(CTRL_RTL) $(MODEL_RTL) $(LOGIC_TB)
+	@mkdir -p $(LOGIC_DIR)
+	verilator --binary --timing --threads 1 --build-jobs 1 -Wno-ZERODLY --top-module logic_tb \
+	  -Mdir $(LOGIC_DIR)/obj -o logic_tb $^ > $(LOGIC_DIR)/verilator.log 2>&1 \
+	  || { cat $(LOGIC_DIR)/verilator.log; exit 1; }
 
 # CO-SIMULATION LIBRARY
 # The stock verilator_shim.cpp tests output bits with (1 << i), an int, so
