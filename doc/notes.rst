@@ -195,10 +195,11 @@ Controller and co-simulation
   0 on the present one, where HALF resets high once EN is low (reset bench, Icarus, scratch copy of
   the earlier controller).
 * **A negative quotient became a large number in Verilator.** In the logic bench,
-  ``((edge - base + 4) / 2) * 25.0e-9`` gave 53.7 instead of -1.7e-6 for a negative quotient,
-  because Verilator 5.046 read the int quotient as unsigned once it met a real (Icarus gives the
-  right value). The V_PTAT/2 trip moved by almost a minute and the conversion saturated (logic
-  bench, first window sweep). The quotient now goes into an int variable before it is scaled.
+  ``((edge - base + 4) / 2) * 25.0e-9`` gave 53.7 instead of -1.65e-6 with edge - base + 4 =
+  -133, because Verilator 5.046 divided the two ints as unsigned numbers once the quotient was
+  multiplied by a real (Icarus gives the signed result). The V_PTAT/2 trip moved by almost a
+  minute and the conversion saturated (logic bench, first window sweep). The quotient now goes
+  into an int variable before it is scaled.
 * **Moving only the V_PTAT/2 trip missed the window's edges.** Each 25 ns of that trip moves d by
   two half counts, so d kept the parity of N_full and never landed on 384 or -128 half counts,
   and mutants with < for <= in the window passed (scratch mutants through the logic bench). The
