@@ -190,6 +190,32 @@ Controller and co-simulation
   the build links the wrapper under that name. It also exits 0 on failure, so the build checks that
   the library exists.
 
+Flow
+----
+
+The controller goes through the kit's stock OpenROAD flow on sky130hd (``make flow``, and the flow
+bench in CI). The routed design is then timed with its own extraction in one session for each
+Liberty corner, with the project's SDC and a 5% derate.
+
+* **The pins met the power grid's via stacks.** With the flow's default core margin of 1 um, the
+  last met4 stripe ran 0.35 um inside the die's right edge, and its via stacks down to the met1
+  rails put met3 pads beside the met3 pins of code[1], code[6], code[8] and code[12]. The detailed
+  router reached these 8 met3 spacing violations in its fourth iteration and kept them through more
+  than 20 further iterations, until the run was stopped (scratch flow run). With a 4 um margin the
+  grid stays clear of the pins, and the route ends without violations after four iterations (flow
+  bench).
+* **The asynchronous ports showed as unconstrained.** With only max delays on en and rst_n,
+  check_setup listed both ports without an input delay, sen, half and clr without an output delay,
+  and the D pins of the two EN synchronisers as unconstrained endpoints (scratch timing run of the
+  routed design). These ports are now clocked at zero delay so that their paths are timed, and the
+  max delays replace the clock's checks. The flow script fails if check_setup reports anything.
+* **The cold views bound both corners.** The kit's nearest Liberty views to the sensor's range are
+  ss at 1.60 V and ff at 1.95 V, each at -40 and 100 C. On the routed controller the ss view at
+  -40 C left less setup slack than at 100 C (1.797 against 1.924 ns), and the ff view at -40 C less
+  hold slack than at 100 C (0.132 against 0.152 ns) (scratch timing runs). The flow therefore uses
+  ss_n40C_1v60 and ff_n40C_1v95. The fast view sits 30 mV below the sensor's 1.98 V, and no view
+  reaches 120 C.
+
 Layout
 ------
 
