@@ -306,3 +306,44 @@ them with the netlists typed out before.
   reaches its net by name (NR in NR,NR0[1:7]). An array's index order pairs with the bus order, so
   the strings are named from their top end (RB2[0:54] with VX,NX[1:54] above and NX[1:54],RBOT
   below).
+
+Model
+-----
+
+The real-number model takes its parameters from block benches at the corner (the model bench and
+the benches of the model records). These traps were met while fitting it.
+
+* **A DC sweep through the comparator's trip took most of an hour.** Every operating point of the
+  extracted core needs gmin stepping, and a sweep of RAMP over ±20 mV in 20 uV steps had not
+  finished after 14 minutes of CPU (scratch trip bench, tt, extracted core). The trip point is now
+  found by 14 bisections on single operating points, 43 s for both taps. Values are carried from
+  one operating point to the next in control variables, because a vector belongs to the plot of
+  the analysis that made it.
+* **RST kicks V_PTAT when the ramp starts.** The falling edge of RST pulls V_PTAT down by 4 mV, and
+  it recovers within about 5 us, so V_PTAT read at the start of the ramp was 1% low (scratch ramp
+  bench, tt, extracted core). The ramp bench reads V_PTAT where the ramp meets it.
+* **The taps follow the running ramp.** During a conversion at tt, V_PTAT and V_PTAT/2 sit 711 ppm
+  above their DC values at the crossing, and 347 ppm on a ramp of half the slope (934 and 460 ppm
+  at -40 C, 554 and 275 ppm at 120 C). The rise is the slope times about 34 ns, the same share at
+  both taps, so it lengthens the pulse by 34 ns at V_PTAT and 17 ns at V_PTAT/2, and the measured
+  crossing includes it. With the comparator's delay taken from the DC taps, the first fit left
+  23 ns rms and 41 ns at worst, and its code agreed with the transistors to 1 LSB only because a
+  ramp 1.3 counts short cancelled a calibration error 2.3 LSB high (model bench, tt, first fit).
+  The model now raises each tap by DRAG times the ramp's slope, and the delay is taken from RAMP
+  passing VTH itself plus the DC offset, which is the same at both taps within 3 ns.
+* **Cubic references missed the hot end.** A cubic in temperature left 1016 ppm of V_PTAT and
+  851 ppm of I_REF at 120 C. The 0.49 mV of V_PTAT moved the crossing of the model's threshold by
+  58 ns at the full tap and 29 ns at the half tap, twice that on the slower ramp, which the delay
+  fit cannot carry. Fifth-order polynomials leave 129 and 104 ppm (model bench, tt).
+* **The overdrive grows with temperature.** The share of the delay that goes as one over the slope
+  is 0.25, 0.36 and 0.54 mV at -40, 27 and 120 C. A constant OVERDRIVE left 9.7 ns at worst, the
+  same at both taps, which moves d and the drift record but not the code. OVERDRIVE_TEMP brings the
+  fit to 1.1 ns (model bench, tt).
+* **The model's pulses started too early.** With the ramp starting as SEN fell, every model pulse
+  was 0.3 to 0.4 count shorter than the transistors', which cancels in the code but moved the
+  model's quantisation, and the model's crossing, counted from SEN falling as the convert bench
+  counts it, was 0.16 count early, so its calibrated error read 0.2 LSB above the transistors'
+  (model bench, slow and fast, fit without a start delay). The latch, RST and the steering switches
+  take 7 to 10 ns before the ramp leaves 0 V. START_DELAY, fitted from the pair bench's crossings
+  on the nominal ramp, now puts the model's analog error within 0.1 LSB of the transistors' at tt,
+  slow and fast.

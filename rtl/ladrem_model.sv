@@ -3,25 +3,32 @@
 `timescale 1ns / 1ps
 
 module ladrem_model #(
-  // I_REF(T) = IREF_0 (1 + IREF_1 x + IREF_2 x^2 + IREF_3 x^3) and V_PTAT(T) likewise, x = T - 27 C
-  parameter real IREF_0      = 210.7e-9,   // A
-  parameter real IREF_1      = 5.34e-4,    // 1/K
-  parameter real IREF_2      = -5.35e-7,   // 1/K^2
-  parameter real IREF_3      = 1.27e-9,    // 1/K^3
-  parameter real VPTAT_0     = 0.3678,     // V
-  parameter real VPTAT_1     = 3.208e-3,   // 1/K
-  parameter real VPTAT_2     = 1.21e-6,    // 1/K^2
-  parameter real VPTAT_3     = 2.7e-9,     // 1/K^3
-  parameter real HALF_RATIO  = 0.5,        // V_HALF / V_PTAT
-  parameter real C_RAMP      = 26.5e-12,   // F, ramp capacitor with the switch and comparator input
-  parameter real BEND        = 0.0,        // 1/V, loss of charging current with the ramp's voltage
-  parameter real LEAK_120    = 30e-12,     // A, reset and dump switch leakage at 120 C
-  parameter real LEAK_DOUBLE = 10.0,       // K for each doubling of the leakage
-  parameter real OFFSET      = 0.0,        // V, comparator trip point above VTH
-  parameter real DELAY_0     = 150e-9,     // s, comparator and latch delay at VTH = 0 and 27 C
-  parameter real DELAY_VTH   = 0.0,        // s/V
-  parameter real DELAY_TEMP  = 0.0,        // s/K
-  parameter real OVERDRIVE   = 0.0         // V, the slope's share of the delay is OVERDRIVE / slope
+  // I_REF(T) = IREF_0 (1 + IREF_1 x + ... + IREF_5 x^5) and V_PTAT(T) likewise, x = T - 27 C
+  parameter real IREF_0         = 210.713e-9,  // A
+  parameter real IREF_1         = 549.07e-6,   // 1/K
+  parameter real IREF_2         = -709.553e-9, // 1/K^2
+  parameter real IREF_3         = -6.59078e-9, // 1/K^3
+  parameter real IREF_4         = 30.5545e-12, // 1/K^4
+  parameter real IREF_5         = 681.825e-15, // 1/K^5
+  parameter real VPTAT_0        = 0.367896,    // V
+  parameter real VPTAT_1        = 3.23065e-3,  // 1/K
+  parameter real VPTAT_2        = 964.091e-9,  // 1/K^2
+  parameter real VPTAT_3        = -9.12106e-9, // 1/K^3
+  parameter real VPTAT_4        = 41.76e-12,   // 1/K^4
+  parameter real VPTAT_5        = 1.05209e-12, // 1/K^5
+  parameter real HALF_RATIO     = 0.500001,    // V_HALF / V_PTAT
+  parameter real DRAG           = 33.6029e-9,  // s, the taps rise by DRAG times the ramp's slope while it runs
+  parameter real C_RAMP         = 26.0674e-12, // F, ramp capacitor with the switch and comparator input
+  parameter real BEND           = -41.3336e-6, // 1/V, loss of charging current with the ramp's voltage
+  parameter real LEAK_120       = 37.6287e-12, // A, reset and dump switch leakage at 120 C
+  parameter real LEAK_DOUBLE    = 14.2328,     // K for each doubling of the leakage
+  parameter real START_DELAY    = 7.97762e-9,  // s, SEN falling to the ramp leaving 0 V
+  parameter real OFFSET         = 269e-6,      // V, comparator trip point above VTH
+  parameter real DELAY_0        = 118.612e-9,  // s, comparator and latch delay at VTH = 0 and 27 C
+  parameter real DELAY_VTH      = -5.39012e-9, // s/V
+  parameter real DELAY_TEMP     = 83.1685e-12, // s/K
+  parameter real OVERDRIVE      = 355.817e-6,  // V, the slope's share of the delay is OVERDRIVE / slope at 27 C
+  parameter real OVERDRIVE_TEMP = 4.79922e-3   // 1/K
 ) (
   input  logic sen,
   input  logic half,
@@ -36,12 +43,12 @@ module ladrem_model #(
   // REFERENCES
   function automatic real iref(real celsius);
     real x = celsius - 27.0;
-    return IREF_0 * (1.0 + IREF_1 * x + IREF_2 * x * x + IREF_3 * x * x * x);
+    return IREF_0 * (1.0 + x * (IREF_1 + x * (IREF_2 + x * (IREF_3 + x * (IREF_4 + x * IREF_5)))));
   endfunction
 
   function automatic real vptat(real celsius);
     real x = celsius - 27.0;
-    return VPTAT_0 * (1.0 + VPTAT_1 * x + VPTAT_2 * x * x + VPTAT_3 * x * x * x);
+    return VPTAT_0 * (1.0 + x * (VPTAT_1 + x * (VPTAT_2 + x * (VPTAT_3 + x * (VPTAT_4 + x * VPTAT_5)))));
   endfunction
 
   function automatic real leakage(real celsius);
@@ -63,9 +70,18 @@ module ladrem_model #(
     return (iref(celsius) * (1.0 - BEND * volts) - leakage(celsius)) / C_RAMP;
   endfunction
 
+  // THRESHOLDS
+  // The taps follow the running ramp through the core, so each sits DRAG times the ramp's slope
+  // above its DC value, in proportion to its ratio.
+  function automatic real tap_voltage(logic half_select, real celsius);
+    real ratio = half_select ? HALF_RATIO : 1.0;
+    return ratio * (vptat(celsius) + DRAG * ramp_slope(ratio * vptat(celsius), celsius));
+  endfunction
+
   // COMPARATOR
   function automatic real comparator_delay(real threshold, real slope, real celsius);
-    return DELAY_0 + DELAY_VTH * threshold + DELAY_TEMP * (celsius - 27.0) + OVERDRIVE / slope;
+    real x = celsius - 27.0;
+    return DELAY_0 + DELAY_VTH * threshold + DELAY_TEMP * x + OVERDRIVE * (1.0 + OVERDRIVE_TEMP * x) / slope;
   endfunction
 
   // ENABLE LATCH
@@ -82,17 +98,18 @@ module ladrem_model #(
   assign rst = sen || !en;
 
   // RAMP RUNS
-  // Each fall of RST starts a ramp from 0 V, and the comparator trips after the ramp's rise time
-  // and its own delay. A rise of RST first drops the trip and returns the comparator low.
+  // Each fall of RST starts a ramp from 0 V after the latch and the switches, and the comparator
+  // trips after the ramp's rise time and its own delay. A rise of RST first drops the trip and
+  // returns the comparator low.
   real threshold, trip_level, rise_time, trip_delay;
 
   always @(posedge rst) cmp = 1'b0;
 
   always @(negedge rst) begin
-    threshold  = (half ? HALF_RATIO : 1.0) * vptat(temperature);
+    threshold  = tap_voltage(half, temperature);
     trip_level = threshold + OFFSET;
     rise_time  = ramp_time(trip_level, temperature);
-    trip_delay = rise_time + crossing_noise
+    trip_delay = START_DELAY + rise_time + crossing_noise
                  + comparator_delay(threshold, ramp_slope(trip_level, temperature), temperature);
     if (rise_time >= 0.0) begin
       fork

@@ -1,0 +1,39 @@
+MODEL_CONFIG := runs/model.toml
+MODEL_CORNERS := tt slow fast
+MODEL_OUT := $(BUILD)/signoff/model-records
+comma := ,
+space := $(empty) $(empty)
+
+.PHONY: model-sweep calibration-record model-noise convert-points
+
+# MODEL RECORDS OUTSIDE CI
+# Each target fits the model at every corner from its own block benches and runs it there.
+# signoff's output is kept in runs/ whether the benches pass or fail, with each corner's CSV file
+# beside it. Old CSV files go first, so a corner that fails leaves none.
+define model_record
+	@mkdir -p $(MODEL_OUT)
+	rm -f $(MODEL_CORNERS:%=runs/$(1)_%.csv)
+	-signoff sim $(MODEL_CONFIG) $(1) --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 2 \
+	  --out $(MODEL_OUT)/$(1) > runs/$(1).log 2>&1
+	-for corner in $(MODEL_CORNERS); do cp $(MODEL_OUT)/$(1)/spec/$(1)/$$corner/$(1)_$$corner.csv runs/; done
+	@cat runs/$(1).log
+endef
+
+model-sweep: all
+	$(call model_record,model_sweep)
+
+calibration-record: all
+	$(call model_record,calibration_record)
+
+model-noise: all
+	$(call model_record,model_noise)
+
+# TRANSISTOR POINTS
+# The convert bench at both ends and the middle of the range, for plotting beside the model.
+convert-points: all
+	@mkdir -p $(MODEL_OUT)
+	rm -f runs/convert_points.csv
+	-signoff sim signoff/ladrem.toml convert --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) \
+	  --at temp=-40,27,120 -j 2 --out $(MODEL_OUT)/convert > runs/convert_points.log 2>&1
+	@cat runs/convert_points.log
+	$(PYTHON) -m ladrem.points $(MODEL_OUT)/convert/spec/convert runs/convert_points.csv
