@@ -1,6 +1,5 @@
 import csv
 import math
-import os
 import sys
 
 import numpy as np
@@ -66,15 +65,17 @@ def sweep_figures(conversions):
 
 
 def record_figures(conversions):
-    """The drift budget: the worst error over every calibration and conversion temperature."""
-    found = worst(conversions)
+    """The drift budget: the worst error over every calibration and conversion temperature, from the
+    code and before quantisation, and the same over -40, 27 and 120 C alone."""
     ends = [one for one in conversions if one["temperature"] in RECORD_CALIBRATIONS_C]
-    three = worst(ends)
-    analog = np.array([analog_error(one) for one in conversions])
-    result = {"drift_budget_lsb": found["code"] - found["crossing"], "calibrated_at_c": found["calibrated_at"],
-              "drift_budget_analog_lsb": float(analog[np.argmax(np.abs(analog))]),
-              "converted_at_c": found["temperature"], "three_point_error_lsb": three["code"] - three["crossing"],
-              "three_point_calibrated_at_c": three["calibrated_at"], "three_point_converted_at_c": three["temperature"]}
+    result = {}
+    for label, chosen in (("drift_budget", conversions), ("three_point", ends)):
+        found = worst(chosen)
+        analog = max(chosen, key=lambda one: abs(analog_error(one)))
+        result |= {f"{label}_lsb": found["code"] - found["crossing"], f"{label}_calibrated_at_c": found["calibrated_at"],
+                   f"{label}_converted_at_c": found["temperature"], f"{label}_analog_lsb": analog_error(analog),
+                   f"{label}_analog_calibrated_at_c": analog["calibrated_at"],
+                   f"{label}_analog_converted_at_c": analog["temperature"]}
     for calibrated_at in RECORD_CALIBRATIONS_C:
         offsets = {one["offset"] for one in conversions if one["calibrated_at"] == calibrated_at}
         if len(offsets) != 1:
@@ -134,8 +135,7 @@ def main(argv):
         found = record_figures(conversions)
     else:
         sigma = noise_sigma_s(corner)
-        seed = int(os.environ.get("SIGNOFF_SEED", NOISE_SEED))
-        values = noise_values(NOISE_REPEATS * CONVERSIONS_PER_REPEAT, sigma, seed)
+        values = noise_values(NOISE_REPEATS * CONVERSIONS_PER_REPEAT, sigma, NOISE_SEED)
         noise_file = folder / "crossing_noise.txt"
         noise_file.write_text("".join(f"{value:.6e}\n" for value in values))
         conversions = model_run.run(binary, folder, "model_noise", setup["temp"], repeats=NOISE_REPEATS,

@@ -84,15 +84,18 @@ module model_top #(
     end
 
   // PULSE WIDTHS
-  // SEN falling to EN falling at the macro's pins, in counts and unquantised, for the last three
-  // conversions: the V_PTAT/2 and V_PTAT calibrations and the conversion itself.
+  // SEN falling to EN falling at the macro's pins, in counts and unquantised. The last two pulses
+  // before ready rises are the V_PTAT/2 and V_PTAT calibrations that were accepted.
   realtime sen_fell;
-  real     widths[3] = '{0.0, 0.0, 0.0};
+  real     width, previous_width, calibration_half, calibration_full;
 
   always @(negedge sen_pin) sen_fell = $realtime;
 
   always @(negedge en_pin)
-    if (rst_n) widths = '{widths[1], widths[2], ($realtime - sen_fell) * 1e-9 * CLOCK_HZ};
+    if (rst_n) begin
+      previous_width = width;
+      width = ($realtime - sen_fell) * 1e-9 * CLOCK_HZ;
+    end
 
   // SEQUENCE
   // Each repeat resets the controller at calibrate_at, waits for the calibration, then converts
@@ -127,6 +130,8 @@ module model_top #(
       else repeat (10) @(posedge clk);
       rst_n = 1'b1;
       wait_for(ready, "ready");
+      calibration_half = previous_width;
+      calibration_full = width;
 
       for (real celsius = first; celsius <= last + step / 2; celsius += step) begin
         temperature = celsius;
@@ -138,8 +143,8 @@ module model_top #(
         crossing = (START_DELAY + model.ramp_time(model.tap_voltage(1'b0, celsius), celsius)) * CLOCK_HZ;
         $write("conversion %0d calibrated_at %0.3f temperature %0.3f code %0.1f offset %0.1f crossing %0.6f",
                run, calibrate_at, celsius, code / 2.0, $signed(offset) / 2.0, crossing);
-        $display(" widths %0.6f %0.6f %0.6f flags %0d%0d%0d", widths[0], widths[1], widths[2], ready, overrange,
-                 cal_error);
+        $display(" widths %0.6f %0.6f %0.6f flags %0d%0d%0d", calibration_half, calibration_full, width, ready,
+                 overrange, cal_error);
         conversions++;
       end
     end

@@ -60,11 +60,21 @@ class Record(unittest.TestCase):
     def test_budget_and_three_points(self):
         found = sweeps.record_figures(self.record())
         self.assertAlmostEqual(found["drift_budget_lsb"], 1.3)
-        self.assertEqual((found["calibrated_at_c"], found["converted_at_c"]), (-40.0, 0.0))
-        self.assertAlmostEqual(found["three_point_error_lsb"], -1.0)
+        self.assertEqual((found["drift_budget_calibrated_at_c"], found["drift_budget_converted_at_c"]), (-40.0, 0.0))
+        self.assertAlmostEqual(found["three_point_lsb"], -1.0)
         self.assertEqual(found["three_point_calibrated_at_c"], 120.0)
         self.assertEqual(found["offset_at_minus40_counts"], 4.0)
         self.assertAlmostEqual(found["drift_budget_analog_lsb"], 1.3)
+
+    def test_analog_budget_apart_from_the_code(self):
+        conversions = self.record()
+        conversions[1] = conversion(-40.0, 0.0, 901.3, 900.0, offset=4.0, analog=-0.9)
+        conversions[4] = conversion(27.0, -40.0, 900.0, 900.0, offset=4.5, analog=1.1)
+        found = sweeps.record_figures(conversions)
+        self.assertAlmostEqual(found["drift_budget_lsb"], 1.3)
+        self.assertAlmostEqual(found["drift_budget_analog_lsb"], 1.1)
+        self.assertEqual(found["drift_budget_analog_calibrated_at_c"], 27.0)
+        self.assertAlmostEqual(found["three_point_analog_lsb"], 1.1)
 
     def test_calibration_with_two_offsets_fails(self):
         conversions = self.record()
