@@ -347,3 +347,12 @@ the benches of the model records). These traps were met while fitting it.
   take 7 to 10 ns before the ramp leaves 0 V. START_DELAY, fitted from the pair bench's crossings
   on the nominal ramp, now puts the model's analog error within 0.1 LSB of the transistors' at tt,
   slow and fast.
+* **SIGNOFF_SEED is empty without a mismatch sample.** The noise record took its seed from it and
+  stopped on ``int('')`` (model_noise bench, tt). The crossing noise has a fixed seed of its own.
+* **Verilator printed a joined format string as a number.** ``$display({"a %d", " b %d"}, ...)``
+  came out as a long row of digits, and the model's output parser refused it (model bench, scratch
+  refit). The line is now written with ``$write`` and ``$display``, each with one literal.
+* **A swept temperature names its run folder as a real number.** ``signoff sim ... --at
+  temp=-40,27,120`` writes ``tt_temp_-40.0``, and the points script, which looked for
+  ``tt_temp_-40``, failed on the first point (make convert-points). The script now reads the
+  temperature from the folder's name.

@@ -1,5 +1,6 @@
 import csv
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -29,14 +30,27 @@ def point(folder, vdd):
             "error": found["code_error_lsb"], "analog": found["analog_error_lsb"]}
 
 
+def folders(root, corner):
+    """signoff's run folders of a corner by temperature, named as CORNER_temp_-40.0."""
+    found = {}
+    for folder in pathlib.Path(root).glob(f"{corner}_temp_*"):
+        match = re.fullmatch(rf"{re.escape(corner)}_temp_(-?\d+(?:\.\d*)?)", folder.name)
+        if match:
+            found[float(match.group(1))] = folder
+    return found
+
+
 def collect(root, vdds):
-    """Every point of the sweep, by signoff's run folder for a corner at a temperature."""
+    """Every point of the sweep, from signoff's run folder for each corner and temperature."""
     rows = []
     for corner in CORNERS:
         if corner not in vdds:
             raise MeasurementError(f"the specification has no corner {corner}")
+        runs = folders(root, corner)
         for temperature in TEMPERATURES:
-            folder = pathlib.Path(root) / f"{corner}_temp_{temperature}"
+            if temperature not in runs:
+                raise MeasurementError(f"{root} has no run of {corner} at {temperature} C")
+            folder = runs[temperature]
             try:
                 rows.append({"corner": corner, "temperature": temperature, **point(folder, vdds[corner])})
             except MeasurementError as error:

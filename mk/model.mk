@@ -8,15 +8,24 @@ space := $(empty) $(empty)
 
 # MODEL RECORDS OUTSIDE CI
 # Each target fits the model at every corner from its own block benches and runs it there.
-# signoff's output is kept in runs/ whether the benches pass or fail, with each corner's CSV file
-# beside it. Old CSV files go first, so a corner that fails leaves none.
+# signoff's output and every figure that each corner printed are kept in runs/ whether the
+# benches pass or fail, with each corner's CSV file beside them. Old CSV files go first, so a
+# corner that fails leaves none.
 define model_record
 	@mkdir -p $(MODEL_OUT)
 	rm -f $(MODEL_CORNERS:%=runs/$(1)_%.csv)
 	-signoff sim $(MODEL_CONFIG) $(1) --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 2 \
 	  --out $(MODEL_OUT)/$(1) > runs/$(1).log 2>&1
+	$(call model_figures,$(1))
 	-for corner in $(MODEL_CORNERS); do cp $(MODEL_OUT)/$(1)/spec/$(1)/$$corner/$(1)_$$corner.csv runs/; done
 	@cat runs/$(1).log
+endef
+
+define model_figures
+	-for corner in $(MODEL_CORNERS); do \
+	  printf '\n%s at %s\n' $(1) $$corner >> runs/$(1).log; \
+	  cat $(MODEL_OUT)/$(1)/spec/$(1)/$$corner/command.log >> runs/$(1).log 2>&1; \
+	done
 endef
 
 model-sweep: all

@@ -41,7 +41,8 @@ class Collect(unittest.TestCase):
             write_wave(root / "wave", wave)
             for corner in points.CORNERS:
                 for temperature in points.TEMPERATURES:
-                    (root / f"{corner}_temp_{temperature}").symlink_to(root / "wave")
+                    (root / f"{corner}_temp_{float(temperature)}").symlink_to(root / "wave")
+            (root / "tt_temp_-400.0_sample_3").symlink_to(root / "wave")
             rows = points.collect(root, {"tt": 1.8, "slow": 1.8, "fast": 1.8})
             self.assertEqual([(row["corner"], row["temperature"]) for row in rows][:4],
                              [("tt", -40), ("tt", 27), ("tt", 120), ("slow", -40)])
@@ -58,7 +59,7 @@ class Collect(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             root = pathlib.Path(folder)
             for temperature in points.TEMPERATURES[:2]:
-                write_wave(root / f"tt_temp_{temperature}", wave)
+                write_wave(root / f"tt_temp_{float(temperature)}", wave)
             with self.assertRaises(MeasurementError):
                 points.collect(root, {"tt": 1.8, "slow": 1.62, "fast": 1.98})
 
