@@ -11,21 +11,36 @@ vrst RST 0 0
 * DUT
 xcore VDDA 0 EN ENB RST RAMP VPTAT VHALF IBCMP VGS VGS ladrem_core
 
-* RAMP AND THE MATCHED COPY HELD AT V_PTAT
-* IBCMP is built from the same units and cascode as I_REF, so with both outputs at V_PTAT
-* the difference of the two currents is what the reset and dump switches take.
-eramp RAMP 0 VPTAT 0 1
-ecopy IBCMP 0 VPTAT 0 1
+* RAMP AND COMPARATOR BIAS
+vramp RAMP 0 0.4
+vbias IBCMP 0 0.6
 
 .control
+* V_PTAT
 op
-let i_ramp = i(eramp)
-let i_copy = i(ecopy)
-let leakage_pct = 100 * (i_copy - i_ramp) / i_copy
-let iref_na = i_ramp * 1e9
 let vptat_v = v(VPTAT)
+set vptat_level = $&vptat_v
+
+* RAMP AT 0 V AND AT V_PTAT
+* At 0 V the reset and dump switches have no voltage across them and take nothing, so the
+* ramp receives I_REF. At V_PTAT it receives I_REF less their leakage. The cascoded mirror's
+* own output conductance over that swing counts as leakage, which errs on the high side.
+alter vramp dc = 0
+op
+let i_zero = i(vramp)
+set iref_level = $&i_zero
+alter vramp dc = $vptat_level
+op
+let i_vptat = i(vramp)
+
+let iref = $iref_level
+let leakage = iref - i_vptat
+let leakage_pct = 100 * leakage / iref
+let leakage_pa = leakage * 1e12
+let iref_na = iref * 1e9
 echo "leakage_pct = $&leakage_pct"
+echo "leakage_pa = $&leakage_pa"
 echo "iref_na = $&iref_na"
-echo "vptat_v = $&vptat_v"
+echo "vptat_v = $vptat_level"
 .endc
 .end
