@@ -91,16 +91,17 @@ Cases of the second reading
        delay and the offset's share of the ramp both move with temperature.
      - high
      - The comparator now holds its delay at both thresholds, which took the ramp's bend out of d.
-       d still moves by 0.76 to 0.94 count over the range with the extracted core, because the
-       comparator slows when hot and its bias is nearly flat, so the row misses by 0.15 LSB at slow.
-     - drift bench; project row calibration_drift, open
+       Its bias is five PTAT units, which rise with temperature and hold its delay, so d moves by
+       0.25 to 0.33 count over the range with the extracted core.
+     - drift bench; project row calibration_drift
    * - Noise stored in d
      - The two calibration conversions carry threshold and current noise into d, which stays in every
        code until the next reset, and transient runs are silent.
      - high
      - None yet. The noise bench estimates 3 sigma of the noise in d from .noise. The comparator's
-       white noise over its delay and the tap's thermal noise dominate, and only averaging many
-       calibration pairs would meet the row.
+       white noise over its delay and the tap's thermal noise dominate. They fall only as the
+       comparator's current to the power -0.11 and the tap's capacitance to the power -0.28, so
+       only averaging many calibration pairs would meet the row.
      - noise bench; project row calibration_noise, open
    * - One conversion hides quantisation
      - A single conversion's quantisation term can cancel up to 1 LSB of analog error, so a corner

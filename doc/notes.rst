@@ -74,15 +74,29 @@ Transfer
   turns into more degrees. The capacitor is 26 pF, giving 0.40 C per count and 1.61 C/V.
 * **A comparator bias of its own broke the leakage bench.** In an earlier variant a comparator bias
   of 3 PTAT and 1 CTAT units (about 196 nA) gave a calibrated error of -1.22 LSB at tt, but the ramp
-  bench reads the switch leakage as the difference between IBCMP and I_REF, so it printed -14.8%
-  (ramp bench, fast, schematic). IBCMP stays a copy of I_REF, 3 PTAT and 2 CTAT units. It now shares
-  the smaller tilt of I_REF, so the comparator is slower when hot, and the calibration drift at tt
-  went from -2.80 to -3.27 LSB, where the 3 PTAT and 1 CTAT bias gave -2.82 LSB (drift bench, tt,
-  schematic). It is still open.
+  bench then read the switch leakage as the difference between IBCMP and I_REF, so it printed -14.8%
+  (ramp bench, fast, schematic). The bench now takes the leakage from the ramp current alone (see
+  Benches).
+* **The comparator slowed when hot on a flat bias.** With IBCMP a copy of I_REF (3 PTAT and 2 CTAT
+  units, +530 ppm/K) the comparator's delay rose from 179 to 217 ns over -40 to 120 C at tt, and it
+  goes as the bias to the power -0.45 (scratch comparator bench, every corner). d moved by 0.89
+  count, so the drift row read -2.09, -2.15 and -1.93 LSB at tt, slow and fast (drift bench,
+  extracted core). IBCMP is now five PTAT units, which rise by about half over the range, the
+  delay spreads by 4 to 8 ns (scratch comparator bench), and the row reads -1.52, -1.53 and -1.47
+  LSB (drift bench, extracted core). The two extra PTAT units on VPG slow the start-up at slow
+  by 1.1 us, to 18.0 us (startup bench, slow, -40 C, extracted core).
 
 Benches
 -------
 
+* **Switching the mirrors off did not isolate the switch leakage.** A first version of the ramp
+  bench took the leakage as the current into RAMP with EN low and RST low, so that the mirrors were
+  off and the switches saw their ramp voltages. At fast and 120 C the source then took in 483 pA
+  instead of supplying the switches' 45 pA, because the powered-down pfet_01v8_lvt outputs with
+  their gates at VDDA still leak into IREF (ramp bench, fast, extracted core). The bench now holds
+  RAMP at 0 V, where the switches have no voltage across them, and at V_PTAT with every block on,
+  and takes the leakage from the difference. This also counts the cascoded mirror's own output
+  conductance over that swing, 4.7 pA at fast, on the safe side.
 * **The code was read across its own edge.** The convert post script sampled the code 2 ns after
   valid rose, but the bits switch on that same clock edge and the solver may step across it, so at
   the extreme corners the code came out tens of counts wrong and disagreed with the analog error.

@@ -23,14 +23,14 @@ set PAIR_LEGEND {
 
 set MIRROR_W 0.5
 set MIRROR_L 20
-# A MP1 (NX1), B MP2 (NX2), V MV (I_V), R and r MR (I_REF, r the CTAT units), K and k MK
-# (comparator bias), D the CTAT diode, C MP3, E MB, P and Q the composite VPC diode,
-# - a dummy. Each letter is one unit of two devices in series, drawn side by side. Every
-# group but the single units is point-symmetric about the middle unit, the three-unit
-# groups through it (R) or on a triangle around it (K). R and V take the middle rows and
-# A and B the rows next to them.
+# A MP1 (NX1), B MP2 (NX2), V MV (I_V), R and r MR (I_REF, r the CTAT units), K MK
+# (comparator bias, all PTAT), D the CTAT diode, C MP3, E MB, P and Q the composite VPC
+# diode, - a dummy. Each letter is one unit of two devices in series, drawn side by side.
+# Every group but the single units has its centroid on the middle unit, the three-unit
+# group through it (R), K on a triangle around it with two more units in opposite corners.
+# R and V take the middle rows and A and B the rows next to them.
 set MIRROR_MAP {
-    "kQ-"
+    "KQ-"
     "DrD"
     "ABA"
     "BKB"
@@ -44,7 +44,7 @@ set MIRROR_MAP {
     "BEB"
     "ABA"
     "DrD"
-    "--k"
+    "--K"
 }
 set MIRROR_LEGEND {
     A {NX1 VPG VDDA}
@@ -54,7 +54,6 @@ set MIRROR_LEGEND {
     R {NXR VPG VDDA}
     r {NXR VCG VDDA}
     K {NXK VPG VDDA}
-    k {NXK VCG VDDA}
     E {IB VPG VDDA}
     D {VCG VCG VDDA}
     P {VPC VPC PB}

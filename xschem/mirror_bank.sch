@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {mirror_bank} 40 -1160 0 0 0.5 0.5 {}
-T {Cascoded unit copies of I_PTAT (VPG) and I_CTAT (VCG). I_REF = 3 PTAT + 2 CTAT units, I_V = 8 PTAT units into R_PTAT} 40 -1110 0 0 0.3 0.3 {}
+T {Cascoded unit copies of I_PTAT (VPG) and I_CTAT (VCG). I_REF = 3 PTAT + 2 CTAT units, I_V = 8 PTAT units into R_PTAT, IBCMP = 5 PTAT units} 40 -1110 0 0 0.3 0.3 {}
 T {MVA, MVB, MRA, MRB, MKA, MKB and RP are instance arrays. MVA[k] and MVB[k] in series are one
 unit of two 0.5/20 devices, the unit of ptat_gen and ctat_gen, with MVS[k] between them, and so
-are MRA[k] and MRB[k] and MKA[k] and MKB[k]. Units 0 to 2 of MR and MK take VPG, units 3 and 4
-take VCG. R_PTAT is RP[0:10] from VPTAT through NR[1:10] to VHALF and RP[11:21] from VHALF
+are MRA[k] and MRB[k] and MKA[k] and MKB[k]. Units 0 to 2 of MR take VPG, units 3 and 4
+take VCG, and every unit of MK takes VPG. R_PTAT is RP[0:10] from VPTAT through NR[1:10] to VHALF and RP[11:21] from VHALF
 through NR[12:21] to VSSA.} 40 -1070 0 0 0.25 0.25 {layer=8}
 T {M1 of ctat_gen takes its bias from IBCT through its logarithm only, and a cascode on MB had
 no room at slow and -40 C, where M1's drain sits near 1.15 V.} 1200 -1070 0 0 0.25 0.25 {layer=8}
@@ -27,8 +27,10 @@ T {three PTAT and two CTAT units, the
 cascode lets IREF swing to 0.5 V on RAMP} 900 -260 0 0 0.25 0.25 {layer=8}
 T {one PTAT unit into the
 CTAT loop, no cascode} 1500 -260 0 0 0.25 0.25 {layer=8}
-T {comparator bias, a copy of I_REF} 1800 -260 0 0 0.25 0.25 {layer=8}
-N 40 -800 2220 -800 {lab=VDDA}
+T {comparator bias, five PTAT units, so that
+it rises with temperature and holds the
+comparator's delay and with it the offset d} 1800 -260 0 0 0.25 0.25 {layer=8}
+N 40 -800 1920 -800 {lab=VDDA}
 N 40 360 520 360 {lab=VSSA}
 N 520 -800 520 -730 {lab=VDDA}
 N 520 -700 550 -700 {lab=VDDA}
@@ -103,27 +105,15 @@ N 1620 -300 1760 -300 {lab=IBCT}
 N 1920 -800 1920 -730 {lab=VDDA}
 N 1920 -700 1950 -700 {lab=VDDA}
 N 1920 -670 1920 -610 {bus=true
-lab=MKS[2:0]}
+lab=MKS[4:0]}
 N 1920 -580 1950 -580 {lab=VDDA}
 N 1820 -700 1880 -700 {lab=VPG}
 N 1820 -580 1880 -580 {lab=VPG}
 N 1820 -700 1820 -640 {lab=VPG}
 N 1820 -640 1820 -580 {lab=VPG}
 N 1790 -640 1820 -640 {lab=VPG}
-N 2220 -800 2220 -730 {lab=VDDA}
-N 2220 -700 2250 -700 {lab=VDDA}
-N 2220 -670 2220 -610 {bus=true
-lab=MKS[4:3]}
-N 2220 -580 2250 -580 {lab=VDDA}
-N 2120 -700 2180 -700 {lab=VCG}
-N 2120 -580 2180 -580 {lab=VCG}
-N 2120 -700 2120 -640 {lab=VCG}
-N 2120 -640 2120 -580 {lab=VCG}
-N 2090 -640 2120 -640 {lab=VCG}
 N 1920 -550 1920 -500 {lab=NXK}
-N 2220 -550 2220 -500 {lab=NXK}
 N 1920 -500 2080 -500 {lab=NXK}
-N 2080 -500 2220 -500 {lab=NXK}
 N 2080 -500 2080 -470 {lab=NXK}
 N 2010 -440 2040 -440 {lab=VPC}
 N 2080 -440 2110 -440 {lab=VDDA}
@@ -291,7 +281,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -580 0 0 {name=MKA[2:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -580 0 0 {name=MKA[4:0]
 W=0.5
 L=20
 nf=1
@@ -305,35 +295,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -700 0 0 {name=MKB[2:0]
-W=0.5
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -580 0 0 {name=MKA[4:3]
-W=0.5
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -700 0 0 {name=MKB[4:3]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -700 0 0 {name=MKB[4:0]
 W=0.5
 L=20
 nf=1
@@ -377,8 +339,6 @@ C {lab_pin.sym} 1650 -700 0 1 {name=l9 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1650 -580 0 1 {name=l10 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1950 -700 0 1 {name=l11 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1950 -580 0 1 {name=l12 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2250 -700 0 1 {name=l13 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2250 -580 0 1 {name=l14 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2110 -440 0 1 {name=l15 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 480 -160 0 0 {name=l16 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 480 140 0 0 {name=l17 sig_type=std_logic lab=VSSA}
@@ -386,7 +346,6 @@ C {lab_pin.sym} 890 -640 0 0 {name=l18 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 1110 -440 0 0 {name=l19 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} 1490 -640 0 0 {name=l20 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 1790 -640 0 0 {name=l21 sig_type=std_logic lab=VPG}
-C {lab_pin.sym} 2090 -640 0 0 {name=l22 sig_type=std_logic lab=VCG}
 C {lab_pin.sym} 2010 -440 0 0 {name=l23 sig_type=std_logic lab=VPC}
 C {lab_wire.sym} 520 -640 0 0 {name=l24 sig_type=std_logic lab=MVS[7:0]}
 C {lab_wire.sym} 520 -510 0 0 {name=l25 sig_type=std_logic lab=NXV}
@@ -398,6 +357,5 @@ C {lab_wire.sym} 1020 -640 0 0 {name=l30 sig_type=std_logic lab=MRS[2:0]}
 C {lab_wire.sym} 1320 -640 0 0 {name=l31 sig_type=std_logic lab=MRS[4:3]}
 C {lab_wire.sym} 1100 -500 0 0 {name=l32 sig_type=std_logic lab=NXR}
 C {lab_wire.sym} 1620 -640 0 0 {name=l33 sig_type=std_logic lab=MB_0S}
-C {lab_wire.sym} 1920 -640 0 0 {name=l34 sig_type=std_logic lab=MKS[2:0]}
-C {lab_wire.sym} 2220 -640 0 0 {name=l35 sig_type=std_logic lab=MKS[4:3]}
+C {lab_wire.sym} 1920 -640 0 0 {name=l34 sig_type=std_logic lab=MKS[4:0]}
 C {lab_wire.sym} 2000 -500 0 0 {name=l36 sig_type=std_logic lab=NXK}
