@@ -247,8 +247,8 @@ Calibration drift
 
 The project row holds the error of a conversion at one of -40, 27 and 120 C with the offset taken
 at another, with one count of quantisation added, within 2 LSB. Attempt 1 is the first cut (-2.80,
--2.25 and -3.62 LSB). Attempt 2 is the present design: the comparator above and the core of
-runs/mismatch.rst.
+-2.25 and -3.62 LSB). Attempt 2 is the comparator above with the core of "Mismatch row".
+Attempt 3, the present design, changes the comparator's bias.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +285,209 @@ ramp bench measures the switch leakage as IBCMP minus the ramp current, which ne
 matched copy of I_REF. The next attempt is a comparator bias of PTAT units with a leakage bench that
 does not rely on that copy.
 
+Attempt 3
+~~~~~~~~~
+
+The comparator's delay grows with temperature at a fixed bias, and the bias was a copy of I_REF,
+which is nearly flat, so nothing held the delay. Attempt 3 makes IBCMP five PTAT units instead of
+three PTAT and two CTAT units, so that the bias rises with temperature. The units, the cascode
+and the common centroid of the drawn core are unchanged, and the two CTAT units of IBCMP in the
+mirror map become PTAT units.
+
+The mix was chosen from two scratch runs before the change. A DC temperature sweep of the
+schematic core with the comparator as load gave IBCMP for each mix, and a scratch comparator bench
+(the comparator schematic alone, its bias from a current source, VTH from a source and the ramp
+capacitor charged by a current source at I_REF) gave the delay against bias and temperature. The
+delay goes as the bias to the power -0.44 to -0.47 at every corner and temperature. Delays at the
+V_PTAT tap with the bias that each mix gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mix
+     - IBCMP at -40 and 120 C (nA)
+     - Delay at -40, 27 and 120 C (ns)
+     - Spread (ns)
+   * - tt, 3 PTAT + 2 CTAT
+     - 202, 220
+     - 178.7, 195.1, 217.1
+     - 38.4
+   * - tt, 4 PTAT + 1 CTAT
+     - 190, 246
+     - 184.3, 193.3, 206.6
+     - 22.3
+   * - tt, 5 PTAT
+     - 178, 271
+     - 190.4, 191.5, 197.8
+     - 7.4
+   * - slow, 3 PTAT + 2 CTAT
+     - 182, 197
+     - 216.4, 231.7, 254.9
+     - 38.5
+   * - slow, 5 PTAT
+     - 158, 241
+     - 232.2, 228.7, 233.1
+     - 4.4
+   * - fast, 3 PTAT + 2 CTAT
+     - 232, 253
+     - 146.6, 160.5, 179.5
+     - 32.9
+   * - fast, 5 PTAT
+     - 207, 315
+     - 155.0, 156.8, 163.0
+     - 8.0
+
+Four PTAT units would leave about half the spread (0.4 count of the 1 LSB room), so only five
+PTAT units were tried. The drift bench on the schematic core at tt, run by hand with the scratch
+netlist (``python3 -m ladrem.drift`` with SIGNOFF_HEADER and SIGNOFF_NETLIST set), gave -1.91 LSB
+with the old bias and -1.33 LSB with five PTAT units, d moving by 0.89 and 0.31 count.
+
+The change was then made in the mirror_bank schematic and in the core's mirror map. The core's
+own configuration passes whole (``signoff run signoff/ladrem_core.toml``: LVS, DRC, extraction,
+V_PTAT row and the planted layout fault). The drift bench with the extracted core:
+
+.. code-block:: sh
+
+   signoff sim signoff/ladrem.toml drift --corner tt,slow,fast -j 1 --out build/signoff/attempts-drift-base
+   signoff sim signoff/ladrem.toml drift --corner tt,slow,fast -j 2 --out build/signoff/attempts-drift
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - d at -40, 27, 120 C (counts)
+     - 3.75, 4.13, 4.65
+     - 3.98, 4.07, 4.31
+     - 4.53, 4.90, 5.46
+     - 4.85, 4.87, 5.10
+     - 3.09, 3.41, 3.85
+     - 3.25, 3.34, 3.55
+   * - drift_lsb
+     - 0.894
+     - 0.327
+     - 0.937
+     - 0.251
+     - 0.758
+     - 0.302
+   * - analog_error_lsb
+     - -1.090
+     - -0.522
+     - -1.151
+     - -0.534
+     - -0.932
+     - -0.471
+   * - error_lsb (row)
+     - -2.090
+     - -1.522
+     - -2.151
+     - -1.534
+     - -1.932
+     - -1.471
+
+The row is met at every corner. The worst case is still the offset taken at 120 C, used at -40 C
+(at 27 C on the slow corner). What remains is about 0.1 to 0.3 count of delay spread and the
+-0.2 LSB of switch charge that the extracted core adds at every temperature.
+
+The ramp bench read the switch leakage as IBCMP minus the ramp current, which needed IBCMP to be a
+copy of I_REF. It now holds the ramp at 0 V, where the reset and dump switches have no voltage
+across them, and at V_PTAT, and takes the difference of the two ramp currents as the leakage
+(design notes, Benches). On the unchanged design it reads 0.0197% at fast against 0.0179% with the
+copy (50.1 against 45.4 pA). The 4.7 pA between them is the cascoded mirror's own output
+conductance over the 0.49 V swing, which this bench counts as leakage. At tt, where the switches
+leak far less, the bench reads 0.004% (8.2 pA). The planted
+leaky_reset_switch fault reads 0.517% with the new bench (scratch copy with the patch applied,
+ramp bench, fast).
+
+Other rows on the changed design, against the unchanged design run the same way from a scratch
+copy of the committed project. Every figure is from the extracted core with the other blocks on
+their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Before
+     - After
+   * - calibration (LSB)
+     - tt, slow, fast
+     - -1.247, -1.222, -1.273
+     - -1.266, -1.240, -1.311
+   * - raw_error (LSB)
+     - tt, slow, fast
+     - 5.354, 5.436, 4.784
+     - 5.337, 5.939, 4.738
+   * - active_current (uA)
+     - tt
+     - 3.504
+     - 3.566
+   * - idle_current (nA)
+     - fast
+     - 5.43
+     - 5.43
+   * - energy, stretch (pJ)
+     - tt
+     - 414.7
+     - 422.0
+   * - supply_sensitivity (C/V)
+     - tt, slow, fast at 27 C
+     - 0.073, 0.035, 0.109
+     - 0.029, 0.011, 0.065
+   * - ptat_startup (us)
+     - tt, slow, fast at -40 C
+     - 12.12, 16.95, 9.15
+     - 13.22, 18.02, 10.28
+   * - ctat_stability (deg)
+     - tt, slow, fast
+     - 83.59, 85.08, 81.20
+     - 83.52, 84.95, 81.20
+   * - nonlinearity (C)
+     - tt, slow, fast
+     - 0.678, 0.726, 0.622
+     - 0.678, 0.726, 0.622
+   * - vptat_ceiling (V)
+     - fast
+     - 0.4852
+     - 0.4852
+   * - switch_leakage (%)
+     - fast
+     - 0.0179 (copy), 0.0197 (new bench)
+     - 0.0197
+   * - resolution (C)
+     - tt
+     - 0.406
+     - 0.407
+   * - mismatch (C, sigma of 30)
+     - tt
+     - 2.199
+     - 2.199
+   * - calibration_noise (LSB, 3 sigma)
+     - tt, slow, fast
+     - 3.870, 4.029, 3.468
+     - 3.840, 4.038, 3.400
+
+Every row that was met stays met. The start-up at slow lost 1.1 us of its 3 us margin, because
+VPG now drives two more units (four gates of 0.5 by 20 um) and its line settles that much slower.
+The active current rises by 62 nA at tt and by 0.42 uA at fast (convert bench), where the
+comparator's bias at 120 C is 315 nA instead of 253 nA.
+
+The runs, beside the drift runs above (the same commands in the scratch copy give the figures
+before):
+
+.. code-block:: sh
+
+   signoff sim signoff/ladrem.toml convert --corner tt,slow,fast -j 2 --out build/signoff/attempts-convert
+   signoff sim signoff/ladrem.toml supply --corner tt,slow,fast --at temp=27 -j 2 --out build/signoff/attempts-supply
+   signoff sim signoff/ladrem.toml startup --corner tt,slow,fast --at temp=-40 -j 2 --out build/signoff/attempts-startup
+   signoff sim signoff/ladrem.toml ctat_loop --corner tt,slow,fast -j 2 --out build/signoff/attempts-ctat_loop
+   signoff sim signoff/ladrem.toml ramp --corner tt,slow,fast -j 2 --out build/signoff/attempts-ramp
+   signoff sim signoff/ladrem.toml linearity --corner tt,slow,fast -j 2 --out build/signoff/attempts-linearity
+   signoff sim signoff/ladrem.toml noise --corner tt,slow,fast -j 2 --out build/signoff/attempts-noise
+   signoff sim signoff/ladrem.toml resolution --corner tt -j 2 --out build/signoff/attempts-resolution
+   signoff sim signoff/ladrem.toml mismatch --corner tt --samples 30 -j 2 --out build/signoff/attempts-mismatch
