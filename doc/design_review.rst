@@ -174,8 +174,10 @@ clean clone and a fixed-seed sample of single mirror units. Figures in the fixes
    * - make convert prints a count
      - A user reads a code of 1140 with no transfer to degrees.
      - low
-     - None yet. The transfer to degrees follows from the model's sweeps, which are not built.
-     - pending list, model_sweeps
+     - The datasheet gives the typical transfer, a line through the model's crossing counts at 0 and
+       100 C at tt, and the convert bench prints the temperature beside the code. The line holds for
+       a typical part only, as the gain follows the untrimmed RC product.
+     - make convert (temperature_c); transfer tests; datasheet, section Transfer
    * - Co-simulation build depends on the path's case
      - In a checkout under a path with capitals vlnggen compiled the stock shim, SEN never rose and
        every conversion bench failed.

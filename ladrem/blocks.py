@@ -125,8 +125,9 @@ def read_dc(path):
 
 
 # SWITCH LEAKAGE
-# RAMP and the matched copy IBCMP are held at V_PTAT, switches off, so the difference of the two
-# currents is what the reset and dump switches take.
+# Two cores: one charges a ramp held at 0 V, where the reset and dump switches take nothing, and
+# the other a ramp held at its own V_PTAT. The difference of the two currents is the switches'
+# leakage, with the mirror's output conductance over that swing counted in.
 def leakage_deck(setup):
     low, high = LEAKAGE_TEMPERATURES
     return preamble("model block bench: ramp switch leakage at V_PTAT", setup) + f"""
@@ -137,12 +138,16 @@ vrst RST 0 0
 
 xcore VDDA 0 EN ENB RST RAMP VPTAT VHALF IBCMP VGS VGS ladrem_core
 eramp RAMP 0 VPTAT 0 1
-ecopy IBCMP 0 VPTAT 0 1
+vbias IBCMP 0 0.6
+
+xreference VDDA 0 EN ENB RST RAMP0 VPTAT0 VHALF0 IBCMP0 VGS0 VGS0 ladrem_core
+vzero RAMP0 0 0
+vbias0 IBCMP0 0 0.6
 
 .control
 dc temp {low} {high} {high - low}
 let ramp = i(eramp)
-let copy = i(ecopy)
+let copy = i(vzero)
 set wr_singlescale
 set wr_vecnames
 wrdata model_leakage.txt ramp copy

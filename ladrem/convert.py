@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from ladrem.transfer import temperature
 from ladrem.waveforms import MeasurementError, crossings, first_crossing, load_named, mean_between, report, value_at
 
 CLOCK_HZ = 20e6
@@ -101,6 +102,7 @@ def figures(wave, vdd):
         "code_error_lsb": code_error,
         "raw_error_lsb": code + offset - reference,
         "code_counts": code,
+        "temperature_c": float(temperature(code)),
         "offset_counts": offset,
         "reference_counts": reference,
         "supply_ua": active * 1e6,

@@ -6,6 +6,13 @@ sweeps, the calibration record and the noise budget, which are too long for tran
 figure here is from the model unless marked as transistors. The transistor figures use the
 extracted core with the other blocks from their schematics.
 
+Every record below was made with the comparator biased by three PTAT and two CTAT units, before
+the third attempt at the drift row made that bias five PTAT units (run record of the calibration,
+section "Calibration drift"). That change moves the comparator's delay but not the crossing, and
+the records have not been remade since. The model bench itself fits the present design at every
+run, and its leakage block no longer takes IBCMP as a copy of I_REF: it compares a core whose
+ramp is held at 0 V with one whose ramp is held at V_PTAT.
+
 Fitting
 -------
 

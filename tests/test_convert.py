@@ -4,7 +4,7 @@ import unittest
 
 import numpy as np
 
-from ladrem import convert
+from ladrem import convert, transfer
 from ladrem.waveforms import MeasurementError
 
 VDD = 1.8
@@ -72,6 +72,8 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(result["error_lsb"], 1.0, delta=0.02)
         self.assertAlmostEqual(result["code_counts"], known["code"], delta=1e-6)
         self.assertAlmostEqual(result["reference_counts"], known["reference"], delta=0.01)
+        expected = (known["code"] - transfer.CODE_AT_0C) / transfer.COUNTS_PER_C
+        self.assertAlmostEqual(result["temperature_c"], expected, delta=1e-6)
 
     def test_pedestal_is_an_error_with_its_sign(self):
         # A start voltage moves the crossing, which the calibration does not remove.

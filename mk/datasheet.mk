@@ -1,0 +1,13 @@
+DATASHEET_DIR := $(BUILD)/datasheet
+
+.PHONY: datasheet-data datasheet-plots
+
+# DATASHEET RECORDS AND CURVES
+# The mismatch spread is recorded from its own run. The model's sweeps and the transistor points
+# come from the targets of mk/model.mk.
+datasheet-data: all
+	signoff sim $(SIGNOFF_CONFIG) mismatch --corner tt --samples 30 -j 3 --out $(DATASHEET_DIR)/mismatch
+	$(PYTHON) -m ladrem.datasheet readings $(DATASHEET_DIR)/mismatch/spec/mismatch runs/mismatch_readings.csv
+
+datasheet-plots:
+	$(PYTHON) -m ladrem.datasheet plots --runs runs --out doc

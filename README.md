@@ -12,7 +12,7 @@ better than 0.5 C per count from a 1.62 to 1.98 V supply and draws current only 
  VDDA --+-->| ptat_gen  |------------->| mirror_bank                 |-------->| ramp_switch |--+ RAMP
         |   +-----------+   STARTB     |  I_REF = 3 PTAT + 2 CTAT    |  (ramp  | ramp_cap    |  |
         |   +-----------+   VCG        |  R_PTAT with mid-tap        |  or     +-------------+  |
-        +-->| ctat_gen  |------------->|  comparator bias IBCMP      |  dump)                   |
+        +-->| ctat_gen  |------------->|  comparator bias IBCMP (5P)|  dump)                   |
             +-----------+              +-----------------------------+                          |
                                   VPTAT, VHALF --> tap_select (HALF) --> VTH                    |
                       SEN --->+--------------+                    |                             |
@@ -32,29 +32,40 @@ configurations in `signoff/`.
 
 | Row | Limit | Figure | Run (bench, corner, netlist) | Status |
 |---|---|---|---|---|
-| conversion_typical | ±2 LSB | −1.25 LSB | convert, tt, extracted core | met |
-| calibration | ±2 LSB | −1.27 LSB (tt −1.25, slow −1.22) | convert, fast, extracted core | met |
+| conversion_typical | ±2 LSB | −1.27 LSB | convert, tt, extracted core | met |
+| calibration | ±2 LSB | −1.31 LSB (tt −1.27, slow −1.24) | convert, fast, extracted core | met |
 | raw_error | printed | 5.44 LSB | convert, slow, extracted core | stretch |
 | nonlinearity | 1.5 C | 0.73 C | linearity, slow, extracted core | met |
 | vptat_ceiling | 0.5 V | 0.485 V | linearity, fast, extracted core | met |
 | resolution | 0.5 C | 0.406 C | resolution, tt, extracted core | met |
-| supply_sensitivity | 2 C/V | 0.11 C/V | supply, fast at 27 C, extracted core | met |
+| supply_sensitivity | 2 C/V | 0.065 C/V | supply, fast at 27 C, extracted core | met |
 | mismatch | 4 C sigma | 2.20 C | mismatch, tt, 30 samples, extracted core | met |
-| active_current | 8 uA | 3.50 uA | convert, tt, extracted core | met |
+| active_current | 8 uA | 3.57 uA | convert, tt, extracted core | met |
 | idle_current | 300 nA | 5.5 nA | convert, fast, extracted core | met |
-| switch_leakage | 0.1 % | 0.018 % | ramp, fast, extracted core | met |
-| ptat_startup | 20 us | 17.0 us | startup, slow at −40 C, extracted core | met |
+| switch_leakage | 0.1 % | 0.020 % | ramp, fast, extracted core | met |
+| ptat_startup | 20 us | 18.0 us | startup, slow at −40 C, extracted core | met |
 | ctat_stability | 60 deg | 81.2 deg | ctat_loop, fast, extracted core | met |
 | nonlinearity_stretch | 0.5 C | 0.73 C | linearity, slow, extracted core | stretch, missed |
-| energy | 200 pJ | 415 pJ | convert, tt, extracted core | stretch, missed |
-| calibration_drift (project) | ±2 LSB | −2.15 LSB (tt −2.09, fast −1.93) | drift, slow, extracted core | missed, pending |
-| calibration_noise (project) | 0.25 LSB | 4.03 LSB | noise, slow, extracted core (estimate) | missed, pending |
+| energy | 200 pJ | 422 pJ | convert, tt, extracted core | stretch, missed |
+| calibration_drift (project) | ±2 LSB | −1.53 LSB (tt −1.52, fast −1.47) | drift, slow, extracted core | met |
+| calibration_noise (project) | 0.25 LSB | 4.04 LSB | noise, slow, extracted core (estimate) | missed, out of reach after three attempts, pending |
+| model_agreement | ±2 LSB | −1 LSB | model, tt, model against extracted core | met |
+| logic_bench | 0 failures | 0 of 1145 checks | logic, Verilator around the model | met |
+| reset_test | 0 unknown bits | 0 | reset, Icarus | met |
+| route_violations | 0 | 0 | flow, stock OpenROAD flow on sky130hd | met |
+| setup_slack_slow | ≥ 0 ns | 1.80 ns | flow, ss −40 C Liberty, 5% derate | met |
+| hold_slack_slow | ≥ 0 ns | 0.39 ns | flow, ss −40 C Liberty, 5% derate | met |
+| setup_slack_fast | ≥ 0 ns | 2.30 ns | flow, ff −40 C 1.95 V Liberty, 5% derate | met |
+| hold_slack_fast | ≥ 0 ns | 0.13 ns | flow, ff −40 C 1.95 V Liberty, 5% derate | met |
 | vptat_ceiling (core configuration) | 0.5 V | 0.485 V | core_vptat, fast, extracted core | met |
 
 The drawn core has zero DRC errors in Magic and KLayout and matches its schematic in LVS
-(`signoff/ladrem_core.toml`). The model, the logic bench, the Icarus reset test and the controller's
-flow are not built yet. `signoff/pending` lists them with every row that misses, and CI prints that
-list. The attempts behind the open rows are recorded in `runs/`.
+(`signoff/ladrem_core.toml`). The model, logic, reset and flow figures come from logic simulation
+and the stock flow, with no analog netlist. `signoff/pending` lists every figure that misses, and CI
+prints that list. The attempts behind the open rows are recorded in `runs/`, and the datasheet is
+`doc/datasheet.rst`. Four planted faults (a leaky reset switch, a mid-tap one unit off, a mirror
+unit in the wrong group in the layout, and a count that misses an edge) are each caught by their
+rows.
 
 ## Sign-off
 
@@ -70,13 +81,17 @@ core's layout and the controller's co-simulation library from source first.
 
 | Command | What it does |
 |---|---|
-| `make convert` | one whole conversion at typical with the controller in the loop, printing the code and its error |
+| `make convert` | one whole conversion at typical with the controller in the loop, printing the code, the temperature that it stands for and its error |
 | `make test` | what CI runs: the measurement tests, the controller's testbench, then `signoff run` on the drawn core's configuration and on the whole sensor's, and the pending list |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at slow and fast |
+| `make logic-test`, `make reset-test` | the Verilator logic bench around the model, and the Icarus reset test |
+| `make model-sweep calibration-record model-noise convert-points` | outside CI: the model's records at each corner and the transistor points beside them, in `runs/` |
+| `make datasheet-data datasheet-plots` | outside CI: the mismatch record and the datasheet's curves |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, recorded in `runs/crossings.rst` |
 
 CI calls `.ci/run`, which installs the Python packages of `requirements.txt` and calls `make test`.
 The design machine provides ngspice with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout,
-Verilator, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and `signoff`.
+Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`.
 
 ## Layout of the repository
 
