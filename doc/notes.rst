@@ -374,6 +374,12 @@ Model
 The real-number model takes its parameters from block benches at the corner (the model bench and
 the benches of the model records). These traps were met while fitting it.
 
+* **The model's leakage block took IBCMP as a copy of I_REF.** Once the comparator's bias became
+  five PTAT units, IBCMP was no longer a copy, the fitted leakage came out as the difference of
+  two unlike currents, and the model sweep at tt read -46 LSB with C_RAMP at 22.0 pF and a start
+  delay of -853 ns (make model-sweep, tt). The block now compares a core whose ramp is held at 0 V
+  with one whose ramp is held at V_PTAT, as the ramp bench does, and model_agreement reads -1 LSB
+  at tt (model bench, tt).
 * **A DC sweep through the comparator's trip took most of an hour.** Every operating point of the
   extracted core needs gmin stepping, and a sweep of RAMP over ±20 mV in 20 uV steps had not
   finished after 14 minutes of CPU (scratch trip bench, tt, extracted core). The trip point is now
