@@ -150,7 +150,7 @@ Power-up
 1. Bring VDDA and the controller's supply up, with rst_n low.
 2. Run clk, and release rst_n. The controller clears the latch with CLR.
 3. The first SEN of the calibration also wakes the PTAT generator. Its start-up leg brings V_PTAT
-   within 1% of its end value in at most 17 us after the supply ramp at −40 C (startup bench,
+   within 1% of its end value in at most 18 us after the supply ramp at −40 C (startup bench,
    slow, extracted core), inside the 20 us of SEN.
 4. Wait for ready (under 200 us), then raise start for one cycle for each reading and take the code
    on valid.
@@ -178,15 +178,15 @@ schematics. One LSB is one count of the 20 MHz clock.
      - Unit
    * - Calibrated error against the ramp's crossing, with 1 LSB of quantisation (convert)
      - ±2
-     - −1.25
-     - −1.22
      - −1.27
+     - −1.24
+     - −1.31
      - LSB
    * - Error before calibration (convert)
      - printed
-     - 5.35
-     - 5.44
-     - 4.78
+     - 5.34
+     - 5.94
+     - 4.74
      - LSB
    * - Nonlinearity after a fit at 0 and 100 C, −40 to 120 C (linearity)
      - 1.5
@@ -202,15 +202,15 @@ schematics. One LSB is one count of the 20 MHz clock.
      - V
    * - Resolution (resolution)
      - 0.5
-     - 0.406
+     - 0.407
      -
      -
      - C/LSB
    * - Supply sensitivity at 27 C, 1.62 to 1.98 V (supply)
      - 2
-     - 0.073
-     - 0.035
-     - 0.109
+     - 0.029
+     - 0.011
+     - 0.065
      - C/V
    * - Temperature sigma from mismatch, 30 samples (mismatch)
      - 4
@@ -220,7 +220,7 @@ schematics. One LSB is one count of the 20 MHz clock.
      - C
    * - Active supply current (convert)
      - 8
-     - 3.50
+     - 3.57
      -
      -
      - uA
@@ -234,23 +234,23 @@ schematics. One LSB is one count of the 20 MHz clock.
      - 0.1
      -
      -
-     - 0.018
+     - 0.020
      - % of I_REF
    * - PTAT start-up after a supply ramp at −40 C (startup)
      - 20
-     - 12.1
-     - 17.0
-     - 9.2
+     - 13.2
+     - 18.0
+     - 10.3
      - us
    * - CTAT loop phase margin (ctat_loop)
      - 60
-     - 83.6
-     - 85.1
+     - 83.5
+     - 85.0
      - 81.2
      - deg
    * - Energy of one conversion (convert)
      - 200 (stretch)
-     - 415
+     - 422
      -
      -
      - pJ

@@ -34,10 +34,10 @@ configurations in `signoff/`.
 |---|---|---|---|---|
 | conversion_typical | ±2 LSB | −1.27 LSB | convert, tt, extracted core | met |
 | calibration | ±2 LSB | −1.31 LSB (tt −1.27, slow −1.24) | convert, fast, extracted core | met |
-| raw_error | printed | 5.44 LSB | convert, slow, extracted core | stretch |
+| raw_error | printed | 5.94 LSB | convert, slow, extracted core | stretch |
 | nonlinearity | 1.5 C | 0.73 C | linearity, slow, extracted core | met |
 | vptat_ceiling | 0.5 V | 0.485 V | linearity, fast, extracted core | met |
-| resolution | 0.5 C | 0.406 C | resolution, tt, extracted core | met |
+| resolution | 0.5 C | 0.407 C | resolution, tt, extracted core | met |
 | supply_sensitivity | 2 C/V | 0.065 C/V | supply, fast at 27 C, extracted core | met |
 | mismatch | 4 C sigma | 2.20 C | mismatch, tt, 30 samples, extracted core | met |
 | active_current | 8 uA | 3.57 uA | convert, tt, extracted core | met |
