@@ -1,27 +1,131 @@
+import sys
+
 import numpy as np
 
 from ladrem.waveforms import MeasurementError
 
-# The straight line through the model's crossing counts at 0 and 100 C (model sweep at tt,
-# runs/model_sweep_tt.csv). It holds for a typical part only, because the counts per degree follow
-# the product of the ramp capacitor and the resistors, which has no trim.
-CODE_AT_0C = 845.33
-COUNTS_PER_C = 2.4573
+# TYPICAL CURVE
+# T = A0 + A1 Y + A2 Y^2, Y being the calibrated code in counts, fitted to the model's crossing
+# counts at tt from -40 to 120 C (model sweep, runs/model_sweep_tt.csv). The controller holds the
+# same curve in fixed point (TRANSFER_A0, _B1, _B2 below). A part off typical reads through the
+# curve after its gain word has scaled its code, so the curve's bend scales with the part.
+A0 = -366.3908086
+A1 = 0.454328642
+A2 = -2.46674700e-05
+
+# FIXED POINT
+# x is the code in counts with CODE_FRACTION fractional bits. The gain word g scales it by
+# 1 + g / 2^16. The curve is evaluated in units of 2^-12 C and rounded to sixteenths.
+CODE_FRACTION = 11
+CODE_LIMIT = 8191 << (CODE_FRACTION - 1)  # 4095.5 counts
+GAIN_SHIFT = 16
+INNER_SHIFT = 24
+OUTER_SHIFT = 20
+CURVE_FRACTION = 12
+OUTPUT_FRACTION = 4
+ROUND_SHIFT = CURVE_FRACTION - OUTPUT_FRACTION
+WORD_MIN, WORD_MAX = -(1 << 15), (1 << 15) - 1
+
+TRANSFER_A0 = round(A0 * 2**CURVE_FRACTION)
+TRANSFER_B1 = round(A1 * 2 ** (CURVE_FRACTION + OUTER_SHIFT - CODE_FRACTION))
+TRANSFER_B2 = round(A2 * 2 ** (CURVE_FRACTION + OUTER_SHIFT + INNER_SHIFT - 2 * CODE_FRACTION))
+
+SVH_MADE_BY = "python3 -m ladrem.transfer svh"
 
 
-def line(temperature, code):
-    """Code at 0 C and counts per C of the line through a sweep's codes at 0 and 100 C."""
-    temperature, code = np.asarray(temperature, float), np.asarray(code, float)
-    if not (temperature.min() <= 0 and temperature.max() >= 100):
-        raise MeasurementError("the sweep does not reach 0 and 100 C")
-    if np.any(np.diff(temperature) <= 0):
-        raise MeasurementError("the sweep's temperatures do not rise")
-    at_0, at_100 = np.interp([0.0, 100.0], temperature, code)
-    if at_100 <= at_0:
-        raise MeasurementError("the code does not rise with temperature")
-    return float(at_0), float((at_100 - at_0) / 100.0)
+# CONTROLLER ARITHMETIC
+def check_word(name, word):
+    if not isinstance(word, (int, np.integer)) or not WORD_MIN <= word <= WORD_MAX:
+        raise MeasurementError(f"{name} word {word!r} is not a 16-bit signed integer")
 
 
-def temperature(code):
-    """The temperature that a code stands for on the nominal line."""
-    return (np.asarray(code, float) - CODE_AT_0C) / COUNTS_PER_C
+def code_x(code_sum, readings_log2, offset_sum, pairs_log2):
+    """x of the controller: the mean of 2^m counts less the mean of 2^k offsets, both in half
+    counts, clipped to 0 and 4095.5 counts. Returns x and whether it was clipped."""
+    if not 0 <= readings_log2 <= 4 or not 0 <= pairs_log2 <= 10:
+        raise MeasurementError("the averaging exponents lie outside 0 to 4 and 0 to 10")
+    shift = CODE_FRACTION - 1
+    x = (int(code_sum) << (shift - readings_log2)) - (int(offset_sum) << (shift - pairs_log2))
+    return min(max(x, 0), CODE_LIMIT), not 0 <= x <= CODE_LIMIT
+
+
+def scaled(x, gain):
+    check_word("gain", gain)
+    return x + ((x * int(gain)) >> GAIN_SHIFT)
+
+
+def temperature16(x, gain=0, offset=0):
+    """The controller's temperature output in sixteenths of a degree, bit for bit."""
+    check_word("offset", offset)
+    if not isinstance(x, (int, np.integer)) or not 0 <= x <= CODE_LIMIT:
+        raise MeasurementError(f"x {x!r} is not a whole number within the clipped code")
+    y = scaled(int(x), gain)
+    inner = TRANSFER_B1 + ((y * TRANSFER_B2) >> INNER_SHIFT)
+    curve = TRANSFER_A0 + ((y * inner) >> OUTER_SHIFT)
+    result = ((curve + (1 << (ROUND_SHIFT - 1))) >> ROUND_SHIFT) + int(offset)
+    return min(max(result, WORD_MIN), WORD_MAX)
+
+
+# REAL-VALUED CURVE
+def temperature(code, scale=1.0):
+    """The temperature that a code in counts stands for on the typical curve, after a gain scale."""
+    y = np.asarray(code, float) * scale
+    return A0 + y * (A1 + y * A2)
+
+
+def code_of(celsius):
+    """The code on the typical curve at a temperature, the root on the rising side of the curve."""
+    celsius = np.asarray(celsius, float)
+    discriminant = A1**2 - 4 * A2 * (A0 - celsius)
+    if np.any(discriminant < 0):
+        raise MeasurementError("a temperature lies beyond the top of the typical curve")
+    return (-A1 + np.sqrt(discriminant)) / (2 * A2)
+
+
+def fit(temperature_c, crossing_counts):
+    """A0, A1 and A2 of a sweep's crossing counts, and the worst residue in C."""
+    temperature_c, crossing_counts = np.asarray(temperature_c, float), np.asarray(crossing_counts, float)
+    if temperature_c.min() > -40 or temperature_c.max() < 120 or len(temperature_c) < 10:
+        raise MeasurementError("the sweep does not reach -40 and 120 C")
+    if np.any(np.diff(crossing_counts) <= 0):
+        raise MeasurementError("the crossing counts do not rise with temperature")
+    a2, a1, a0 = np.polyfit(crossing_counts, temperature_c, 2)
+    residue = np.polyval((a2, a1, a0), crossing_counts) - temperature_c
+    return (float(a0), float(a1), float(a2)), float(np.max(np.abs(residue)))
+
+
+# GENERATED INCLUDE
+def svh_text():
+    return f"""// Generated by {SVH_MADE_BY} from ladrem/transfer.py; do not edit.
+// Typical curve T = A0 + A1 Y + A2 Y^2 in fixed point (Y in counts).
+
+localparam int TRANSFER_CODE_FRACTION = {CODE_FRACTION};
+localparam int TRANSFER_GAIN_SHIFT    = {GAIN_SHIFT};
+localparam int TRANSFER_INNER_SHIFT   = {INNER_SHIFT};
+localparam int TRANSFER_OUTER_SHIFT   = {OUTER_SHIFT};
+localparam int TRANSFER_ROUND_SHIFT   = {ROUND_SHIFT};
+localparam longint TRANSFER_A0 = {TRANSFER_A0};  // A0 = {A0!r} C
+localparam longint TRANSFER_B1 = {TRANSFER_B1};  // A1 = {A1!r} C per count
+localparam longint TRANSFER_B2 = {TRANSFER_B2};  // A2 = {A2!r} C per count^2
+"""
+
+
+def main(argv):
+    if argv == ["svh"]:
+        sys.stdout.write(svh_text())
+        return
+    if len(argv) == 2 and argv[0] == "fit":
+        from ladrem.datasheet import read_table
+        rows = sorted((row for row in read_table(argv[1]) if row["calibrated_at_c"] == 27),
+                      key=lambda row: row["temperature_c"])
+        (a0, a1, a2), residue = fit([row["temperature_c"] for row in rows], [row["crossing_counts"] for row in rows])
+        print(f"A0 = {a0:.10g}\nA1 = {a1:.9g}\nA2 = {a2:.9g}\nresidue_c = {residue:.4f}")
+        return
+    raise MeasurementError("give svh, or fit and a model sweep CSV")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasurementError as error:
+        sys.exit(f"transfer: {error}")

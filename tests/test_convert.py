@@ -72,7 +72,7 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(result["error_lsb"], 1.0, delta=0.02)
         self.assertAlmostEqual(result["code_counts"], known["code"], delta=1e-6)
         self.assertAlmostEqual(result["reference_counts"], known["reference"], delta=0.01)
-        expected = (known["code"] - transfer.CODE_AT_0C) / transfer.COUNTS_PER_C
+        expected = float(transfer.temperature(known["code"]))
         self.assertAlmostEqual(result["temperature_c"], expected, delta=1e-6)
 
     def test_pedestal_is_an_error_with_its_sign(self):
