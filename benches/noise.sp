@@ -33,6 +33,7 @@ vramp RAMP 0 dc 0.2 ac 1
 hsense IREF_SENSE 0 vramp 1
 bcross CROSS 0 v = v(VTH) - rnorm * i(vramp)
 btaps TAPS 0 v = v(VHALF) - tap_ratio * v(VPTAT)
+bcelsius CELSIUS 0 v = temper
 
 * COMPARATOR ALONE
 * A second core biases a second comparator whose inputs come from quiet sources, so that its
@@ -58,7 +59,8 @@ let supply = v(VDDA)
 let rnorm_full = vptat / iref
 let rnorm_half = vhalf_node / iref
 let ratio = vhalf_node / vptat
-print iref vptat vhalf_node > noise_op.txt
+let celsius = v(CELSIUS)
+print iref vptat vhalf_node celsius > noise_op.txt
 set vptat_level = $&vptat
 set iref_level = $&iref
 set vhalf_level = $&vhalf_node
@@ -80,24 +82,24 @@ set ramp_slope = $&ramp_slope
 alterparam rnorm = $rnorm_full
 alterparam tap_ratio = $ratio
 reset
-noise v(VTH) vramp dec 20 100 100meg
+noise v(VTH) vramp dec 20 1 100meg
 setplot previous
 wrdata noise_vth_full.txt onoise_spectrum
-noise v(CROSS) vramp dec 20 100 100meg
+noise v(CROSS) vramp dec 20 1 100meg
 setplot previous
 wrdata noise_cross_full.txt onoise_spectrum
 
 * CURRENT AND TAP NODES
-noise v(IREF_SENSE) vramp dec 20 100 100meg
+noise v(IREF_SENSE) vramp dec 20 1 100meg
 setplot previous
 wrdata noise_iref.txt onoise_spectrum
-noise v(VPTAT) vramp dec 20 100 100meg
+noise v(VPTAT) vramp dec 20 1 100meg
 setplot previous
 wrdata noise_vptat.txt onoise_spectrum
-noise v(VHALF) vramp dec 20 100 100meg
+noise v(VHALF) vramp dec 20 1 100meg
 setplot previous
 wrdata noise_vhalf.txt onoise_spectrum
-noise v(TAPS) vramp dec 20 100 100meg
+noise v(TAPS) vramp dec 20 1 100meg
 setplot previous
 wrdata noise_taps.txt onoise_spectrum
 
@@ -105,10 +107,10 @@ wrdata noise_taps.txt onoise_spectrum
 alterparam half_select = 1
 alterparam rnorm = $rnorm_half
 reset
-noise v(VTH) vramp dec 20 100 100meg
+noise v(VTH) vramp dec 20 1 100meg
 setplot previous
 wrdata noise_vth_half.txt onoise_spectrum
-noise v(CROSS) vramp dec 20 100 100meg
+noise v(CROSS) vramp dec 20 1 100meg
 setplot previous
 wrdata noise_cross_half.txt onoise_spectrum
 
@@ -141,7 +143,7 @@ foreach tap full half
   end
   let trip_output = v(CMP2)
   echo "$tap: offset $middle V, CMP2 at $&trip_output V" >> noise_trip.txt
-  noise v(CMP2) vin2 dec 20 100 100meg
+  noise v(CMP2) vin2 dec 20 1 100meg
   setplot previous
   wrdata noise_comparator_{$tap}.txt inoise_spectrum
 
