@@ -277,7 +277,8 @@ def resolved_step(sigma_c, per_count, readings_log2):
     """The larger of the mean's rms and its quantisation, half a count over 2^m, in C.
 
     The temperature word's own sixteenth of a degree is finer than this quantisation only for
-    m = 0 and 1 (0.20 and 0.10 C at 0.41 C per count). From m = 2 on it is the coarser step.
+    m = 0 and 1 at 0.41 C per count (tt), and for m = 0 to 2 at 0.53 C per count (fast, 120 C).
+    Beyond that the word's sixteenth is the coarser step.
     """
     return max(sigma_c, 0.5 / 2**readings_log2 * per_count)
 
