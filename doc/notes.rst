@@ -130,6 +130,15 @@ Benches
   pulse is 75.8 us, the calibration pair ends near 155 us, and the measured conversion left 14 us of
   the 275 us run for the idle current, which needs 15 us (crossings run, extracted core). start now
   rises at 180 us and the run lasts 300 us, which also keeps start clear of the calibration there.
+* **The one-pair noise integral undersampled its cross terms.** The noise bench's spectra lie on a
+  logarithmic grid of 20 points per decade, 12% apart, while the terms that join the two
+  calibration crossings ripple as cos(2 pi f gap) with a period near 15 kHz. The trapezoid over
+  that grid read the threshold part as 0.652 LSB at tt, against 0.633 LSB on a linear grid that
+  resolves the ripple (noise bench, tt, extracted core). The averaged figures interpolate the
+  spectra onto such a grid. The one-pair row keeps its recorded integral, which reads about 1% high.
+* **A number followed by a word was read as the number.** The noise script took the first word after
+  the equals sign, so a line such as ``celsius = 27 C`` passed as 27 and a garbled file was not
+  refused (measurement tests). A line now counts only when the number ends it.
 
 Comparator
 ----------
