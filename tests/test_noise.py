@@ -256,6 +256,13 @@ class Averaged(unittest.TestCase):
                 expected = 3 * math.sqrt((4 * half[0] ** 2 + full[0] ** 2) * window) / volts_per_count
                 self.assertAlmostEqual(result["averaged_k0_three_sigma_lsb"] / expected, 1.0, delta=0.01)
 
+    def test_one_pair_figures_keep_their_band(self):
+        # Comparator noise below 100 Hz leaves the one-pair figures at zero and enters the average.
+        slow = np.where(LOW < 50, 1e-6, 0.0)
+        result = averaged(quiet(), slow, slow)
+        self.assertEqual(result["comparator_sigma_lsb"], 0.0)
+        self.assertGreater(result["averaged_k10_three_sigma_lsb"], 1e-3)
+
     def test_timing_of_pairs_and_readings(self):
         self.assertAlmostEqual(self.white["pair_us"], 1e6 * PAIR, places=6)
         self.assertAlmostEqual(self.white["reading_us"], 1e6 * READING, places=6)
