@@ -9,7 +9,8 @@ LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # SOURCES
 # The flow unsets SDC_FILE after the floorplan, so POST_CTS_TCL finds the SDC as LADREM_SDC.
-export VERILOG_FILES = $(abspath $(FLOW_DIR)../rtl/ladrem_ctrl.sv)
+export VERILOG_FILES = $(abspath $(FLOW_DIR)../rtl/ladrem_ctrl.sv $(FLOW_DIR)../rtl/ladrem_transfer.sv)
+export VERILOG_INCLUDE_DIRS = $(abspath $(FLOW_DIR)../rtl)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)constraint.sdc
 export LADREM_SDC = $(SDC_FILE)

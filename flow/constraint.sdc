@@ -17,10 +17,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]  ;# pF
 
 # HOST PORTS
-# start comes from a register of the host on clk, and the results go back to one.
-set host_outputs [get_ports {code[*] offset[*] valid ready busy overrange cal_error}]
-set_input_delay -max 10.0 -clock clk [get_ports start]
-set_input_delay -min 1.0 -clock clk [get_ports start]
+# start, calibrate and the configuration port come from registers of the host on clk, and the
+# results go back to one.
+set host_inputs [get_ports {start calibrate cfg_write cfg_address[*] cfg_data[*]}]
+set host_outputs [get_ports {code[*] offset[*] temperature[*] valid ready busy overrange cal_error alert}]
+set_input_delay -max 10.0 -clock clk $host_inputs
+set_input_delay -min 1.0 -clock clk $host_inputs
 set_output_delay -max 10.0 -clock clk $host_outputs
 set_output_delay -min 0.0 -clock clk $host_outputs
 
