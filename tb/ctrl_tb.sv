@@ -17,9 +17,14 @@ module ctrl_tb;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
   logic        en    = 1'b0;
-  logic        sen, half, clr, valid, ready, busy, overrange, cal_error;
+  logic        calibrate   = 1'b0;
+  logic        cfg_write   = 1'b0;
+  logic [2:0]  cfg_address = '0;
+  logic [15:0] cfg_data    = '0;
+  logic        sen, half, clr, valid, ready, busy, overrange, cal_error, alert;
   logic [12:0] code;
   logic [14:0] offset;
+  logic [15:0] temperature;
 
   int failures = 0;
   int cycle    = 0;

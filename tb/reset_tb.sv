@@ -5,14 +5,20 @@ module reset_unit (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
-  input  real         temperature,
-  output logic [35:0] outputs,  // sen, half, clr, valid, ready, busy, overrange, cal_error, code, offset
+  input  logic        calibrate,
+  input  logic        cfg_write,
+  input  logic [2:0]  cfg_address,
+  input  logic [15:0] cfg_data,
+  input  real         celsius,
+  output logic [52:0] outputs,  // sen, half, clr, valid, ready, busy, overrange, cal_error, code, offset,
+                                // temperature, alert
   output logic        en
 );
 
-  logic        sen, half, clr, valid, ready, busy, overrange, cal_error;
+  logic        sen, half, clr, valid, ready, busy, overrange, cal_error, alert;
   logic [12:0] code;
   logic [14:0] offset;
+  logic [15:0] temperature;
 
   ladrem_ctrl controller (.*);
 
@@ -20,12 +26,12 @@ module reset_unit (
     .sen            (sen),
     .half           (half),
     .clr            (clr),
-    .temperature    (temperature),
+    .temperature    (celsius),
     .crossing_noise (0.0),
     .en             (en)
   );
 
-  assign outputs = {sen, half, clr, valid, ready, busy, overrange, cal_error, code, offset};
+  assign outputs = {sen, half, clr, valid, ready, busy, overrange, cal_error, code, offset, temperature, alert};
 
 endmodule
 
@@ -42,7 +48,11 @@ module reset_tb;
   logic        clock_on = 1'b0;
   logic        rst_n_low, rst_n_high;
   logic        start = 1'b0;
-  logic [35:0] outputs_low, outputs_high;
+  logic        calibrate   = 1'b0;
+  logic        cfg_write   = 1'b0;
+  logic [2:0]  cfg_address = '0;
+  logic [15:0] cfg_data    = '0;
+  logic [52:0] outputs_low, outputs_high;
   logic        en_low, en_high;
   real         temperature = 27.0;
 
@@ -54,13 +64,13 @@ module reset_tb;
 
   // The first unit powers up with the latch off, the second with it on.
   reset_unit unit_low (
-    .clk(clk), .rst_n(rst_n_low), .start(start), .temperature(temperature), .outputs(outputs_low),
-    .en(en_low)
+    .clk(clk), .rst_n(rst_n_low), .start(start), .calibrate(calibrate), .cfg_write(cfg_write),
+    .cfg_address(cfg_address), .cfg_data(cfg_data), .celsius(temperature), .outputs(outputs_low), .en(en_low)
   );
 
   reset_unit unit_high (
-    .clk(clk), .rst_n(rst_n_high), .start(1'b0), .temperature(temperature), .outputs(outputs_high),
-    .en(en_high)
+    .clk(clk), .rst_n(rst_n_high), .start(1'b0), .calibrate(1'b0), .cfg_write(1'b0), .cfg_address(3'd0),
+    .cfg_data(16'd0), .celsius(temperature), .outputs(outputs_high), .en(en_high)
   );
 
   always #(PERIOD / 2) if (clock_on) clk = !clk;
@@ -71,20 +81,20 @@ module reset_tb;
   end
 
   // UNKNOWN BIT COUNT
-  function automatic int unknown(logic [35:0] bits);
+  function automatic int unknown(logic [52:0] bits);
     int count = 0;
     foreach (bits[i]) if (bits[i] !== 1'b0 && bits[i] !== 1'b1) count++;
     return count;
   endfunction
 
-  function automatic string unknown_names(logic [35:0] bits);
+  function automatic string unknown_names(logic [52:0] bits);
     string names = "";
-    string fields[10] = '{"sen", "half", "clr", "valid", "ready", "busy", "overrange", "cal_error",
-                          "code", "offset"};
-    int    lsbs[10]   = '{35, 34, 33, 32, 31, 30, 29, 28, 15, 0};
-    int    msbs[10]   = '{35, 34, 33, 32, 31, 30, 29, 28, 27, 14};
+    string fields[12] = '{"sen", "half", "clr", "valid", "ready", "busy", "overrange", "cal_error",
+                          "code", "offset", "temperature", "alert"};
+    int    lsbs[12]   = '{52, 51, 50, 49, 48, 47, 46, 45, 32, 17, 1, 0};
+    int    msbs[12]   = '{52, 51, 50, 49, 48, 47, 46, 45, 44, 31, 16, 0};
     foreach (fields[k])
-      if (unknown(bits & (((36'd1 << (msbs[k] + 1)) - 1) ^ ((36'd1 << lsbs[k]) - 1))) != 0)
+      if (unknown(bits & (((54'd1 << (msbs[k] + 1)) - 1) ^ ((54'd1 << lsbs[k]) - 1))) != 0)
         names = {names, " ", fields[k]};
     if (names.len() == 0) names = " none";
     return names;
@@ -107,7 +117,7 @@ module reset_tb;
   always @(negedge clk) if (checking) check("clock");
 
   // STIMULUS HELPERS
-  localparam int SEN = 35, HALF = 34, CLR = 33, VALID = 32, READY = 31, BUSY = 30;
+  localparam int SEN = 52, HALF = 51, CLR = 50, VALID = 49, READY = 48, BUSY = 47, ALERT = 0;
 
   task automatic wait_for(string what, int index, logic level, bit latch_on_unit = 1'b0);
     int count = 0;
@@ -150,6 +160,32 @@ module reset_tb;
     @(negedge clk) start = 1'b0;
   endtask
 
+  task automatic pulse_calibrate();
+    @(negedge clk) calibrate = 1'b1;
+    @(negedge clk) calibrate = 1'b0;
+  endtask
+
+  task automatic write_word(logic [2:0] address, logic [15:0] value);
+    @(negedge clk);
+    cfg_write   = 1'b1;
+    cfg_address = address;
+    cfg_data    = value;
+    @(negedge clk) cfg_write = 1'b0;
+  endtask
+
+  // A threshold at the bottom of the range raises the alert on every reading, so that reset
+  // meets temperature and alert both set.
+  task automatic set_outputs();
+    write_word(3'd2, 16'h8000);
+    write_word(3'd0, 16'd1234);
+    write_word(3'd1, 16'hFF00);
+    pulse_start();
+    wait_for("valid", VALID, 1'b1);
+    @(negedge clk);
+    if (outputs_low[ALERT] !== 1'b1 || outputs_low[16:1] === 16'd0)
+      $fatal(1, "temperature or alert not set before the reset");
+  endtask
+
   // SEQUENCE
   initial begin
     $timeformat(-9, 1, " ns", 0);
@@ -182,7 +218,27 @@ module reset_tb;
     pulse_start();
     wait_for("valid", VALID, 1'b1);
 
+    $display("reset with temperature and alert set");
+    set_outputs();
+    reset_low(4, "temperature and alert set");
+
+    $display("reset during an averaged calibration and during the arithmetic after a reading");
+    wait_for("ready", READY, 1'b1);
+    write_word(3'd4, 16'h0012);
+    pulse_calibrate();
+    repeat (3 * SETTLE) @(posedge clk);
+    reset_low(3, "averaged calibration");
+    wait_for("ready", READY, 1'b1);
+    set_outputs();
+    pulse_start();
+    wait_ramp(1'b0);
+    while (en_low === 1'b1) @(posedge clk);
+    repeat (5) @(posedge clk);
+    if (outputs_low[BUSY] !== 1'b1 || outputs_low[VALID] !== 1'b0) $fatal(1, "the reading ended before its reset");
+    reset_low(2, "arithmetic after a reading");
+
     $display("reset during the V_PTAT/2 calibration ramp");
+    wait_for("ready", READY, 1'b1);
     reset_low(4, "new calibration");
     reset_in_ramp(1'b1, 300, 3, "V_PTAT/2 ramp");
 
