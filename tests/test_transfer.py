@@ -1,4 +1,5 @@
 import pathlib
+import re
 import unittest
 
 import numpy as np
@@ -78,6 +79,14 @@ class FixedPoint(unittest.TestCase):
 
     def test_generated_include_is_current(self):
         self.assertEqual((ROOT / "rtl" / "ladrem_transfer.svh").read_text(), transfer.svh_text())
+
+    def test_logic_bench_holds_the_real_curve_and_pivot(self):
+        # The logic bench checks the output against its own copy of the real-valued curve.
+        text = (ROOT / "tb" / "logic_tb.sv").read_text()
+        found = dict(re.findall(r"localparam real (CURVE_A0|CURVE_A1|CURVE_A2|PIVOT_C)\s*=\s*([-\d.e+]+);", text))
+        self.assertEqual({name: float(value) for name, value in found.items()},
+                         {"CURVE_A0": transfer.A0, "CURVE_A1": transfer.A1, "CURVE_A2": transfer.A2,
+                          "PIVOT_C": trim.PIVOT_C})
 
 
 class Trim(unittest.TestCase):
