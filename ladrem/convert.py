@@ -5,7 +5,6 @@ import sys
 
 import numpy as np
 
-from ladrem.transfer import temperature
 from ladrem.waveforms import MeasurementError, crossings, first_crossing, load_named, mean_between, report, value_at
 
 CLOCK_HZ = 20e6
@@ -18,11 +17,14 @@ CONSISTENCY_LSB = QUANTISATION_LSB + 0.1
 START_FIT_US = (2.0, 12.0)
 IDLE_SETTLE_US = 5.0
 IDLE_MINIMUM_US = 15.0
+# Every bit has settled in the middle of the valid strobe. A temperature off the grid of
+# sixteenths of a degree, or an alert between its levels, means that a bit was read as it switched.
+BIT_TOLERANCE = 0.01
 
 COLUMNS = {
     "sen": "v(sen)", "half": "v(half)", "en": "v(en)", "valid": "v(valid)", "ready": "v(ready)",
     "overrange": "v(ovr)", "cal_error": "v(calerr)", "code": "v(code)", "offset": "v(offset)",
-    "supply": "i(vdda)", "ramp": "v(xdut.ramp)", "vptat": "v(xdut.vptat)", "vhalf": "v(xdut.vhalf)",
+    "temperature": "v(temperature)", "alert": "v(alert)", "supply": "i(vdda)", "ramp": "v(xdut.ramp)", "vptat": "v(xdut.vptat)", "vhalf": "v(xdut.vhalf)",
 }
 
 
@@ -85,6 +87,12 @@ def figures(wave, vdd):
         raise MeasurementError("the conversion ended with ready low")
     code = value_at(time, wave["code"], strobe)
     offset = value_at(time, wave["offset"], strobe)
+    reading = value_at(time, wave["temperature"], strobe)
+    if abs(reading * 16 - round(reading * 16)) > BIT_TOLERANCE:
+        raise MeasurementError(f"the temperature output reads {reading} C, which is not a whole number of sixteenths")
+    alert = value_at(time, wave["alert"], strobe)
+    if min(abs(alert), abs(alert - 1)) > BIT_TOLERANCE:
+        raise MeasurementError(f"the alert output reads {alert}, neither low nor high")
     code_error = code - reference
     if abs(code_error - analog_error) > CONSISTENCY_LSB:
         raise MeasurementError(f"the code error {code_error:.3f} and the analog error {analog_error:.3f} differ by more than quantisation")
@@ -102,7 +110,8 @@ def figures(wave, vdd):
         "code_error_lsb": code_error,
         "raw_error_lsb": code + offset - reference,
         "code_counts": code,
-        "temperature_c": float(temperature(code)),
+        "temperature_c": round(reading * 16) / 16,
+        "alert": float(round(alert)),
         "offset_counts": offset,
         "reference_counts": reference,
         "supply_ua": active * 1e6,

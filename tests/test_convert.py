@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import unittest
 
 import numpy as np
@@ -16,7 +17,7 @@ COUNT = 1 / convert.CLOCK_HZ
 
 
 def synthetic(delay=200e-9, offset_voltage=0.0, pedestal=0.0, quantisation=(0.0, 0.0, 0.0), half_sequence=(1, 0, 0),
-              en_edge="fall", idle=25e-6):
+              en_edge="fall", idle=25e-6, reading=27.3125, alert=0.0):
     """Three conversions of a known ramp with a comparator of known delay and offset.
 
     The counts that the controller would make are the analog ones plus a latency of one count and the
@@ -60,6 +61,11 @@ def synthetic(delay=200e-9, offset_voltage=0.0, pedestal=0.0, quantisation=(0.0,
     after = time > last_trip + 0.1e-6
     wave["code"][after] = code
     wave["offset"][after] = offset
+    # The outputs hold another reading before the strobe, which must not be the one reported.
+    wave["temperature"][:] = -3.5
+    wave["temperature"][after] = reading
+    wave["alert"][:] = 1.0 - alert
+    wave["alert"][after] = alert
     reference = (events[-1][2] - events[-1][1]) / COUNT
     return wave, {"code": code, "offset": offset, "reference": reference, "counts": counts}
 
@@ -72,8 +78,21 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(result["error_lsb"], 1.0, delta=0.02)
         self.assertAlmostEqual(result["code_counts"], known["code"], delta=1e-6)
         self.assertAlmostEqual(result["reference_counts"], known["reference"], delta=0.01)
-        expected = float(transfer.temperature(known["code"]))
-        self.assertAlmostEqual(result["temperature_c"], expected, delta=1e-6)
+
+    def test_temperature_and_alert_are_the_controllers_outputs(self):
+        # The readings lie far from the curve at the code, so a figure taken from the code fails.
+        for reading, alert in ((27.3125, 0.0), (-12.5625, 1.0), (101.0625, 1.0)):
+            with self.subTest(reading=reading):
+                wave, known = synthetic(reading=reading, alert=alert)
+                self.assertGreater(abs(float(transfer.temperature(known["code"])) - reading), 5.0)
+                result = convert.figures(wave, VDD)
+                self.assertEqual(result["temperature_c"], reading)
+                self.assertEqual(result["alert"], alert)
+
+    def test_outputs_read_across_an_edge_fail(self):
+        for options in ({"reading": 27.3125 + 1 / 32}, {"alert": 0.5}):
+            with self.subTest(**options), self.assertRaises(MeasurementError):
+                convert.figures(synthetic(**options)[0], VDD)
 
     def test_pedestal_is_an_error_with_its_sign(self):
         # A start voltage moves the crossing, which the calibration does not remove.
@@ -144,8 +163,10 @@ class Files(unittest.TestCase):
             convert.load(CASES / "garbled.txt")
 
     def test_missing_column_fails(self):
-        with self.assertRaises(MeasurementError):
-            convert.load(CASES / "no_ramp.txt")
+        for name, column in (("no_ramp.txt", "v(xdut.ramp)"), ("no_temperature.txt", "v(temperature)"),
+                             ("no_alert.txt", "v(alert)")):
+            with self.subTest(name), self.assertRaisesRegex(MeasurementError, re.escape(column)):
+                convert.load(CASES / name)
 
 
 if __name__ == "__main__":
