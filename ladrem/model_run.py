@@ -5,13 +5,16 @@ from ladrem.blocks import ROOT
 from ladrem.fit import NAMES
 from ladrem.waveforms import MeasurementError
 
-SOURCES = [ROOT / "tb" / "model_top.sv", ROOT / "rtl" / "ladrem_model.sv", ROOT / "rtl" / "ladrem_ctrl.sv"]
+SOURCES = [ROOT / "tb" / "model_top.sv", ROOT / "rtl" / "ladrem_model.sv", ROOT / "rtl" / "ladrem_ctrl.sv",
+           ROOT / "rtl" / "ladrem_transfer.sv"]
+INCLUDE = ROOT / "rtl"
 TOP = "model_top"
 
 LINE = re.compile(r"conversion (?P<run>\d+) calibrated_at (?P<calibrated_at>\S+) temperature (?P<temperature>\S+)"
                   r" code (?P<code>\S+) offset (?P<offset>\S+) crossing (?P<crossing>\S+)"
                   r" widths (?P<half_width>\S+) (?P<full_width>\S+) (?P<width>\S+)"
-                  r" flags (?P<ready>[01])(?P<overrange>[01])(?P<cal_error>[01])")
+                  r" flags (?P<ready>[01])(?P<overrange>[01])(?P<cal_error>[01])"
+                  r" reading (?P<reading>-?\d+) alert (?P<alert>[01])")
 DONE = re.compile(r"done (\d+)")
 
 
@@ -24,7 +27,7 @@ def build(folder, parameters):
     """Compiles the controller and the model with the fitted parameters, returning the binary."""
     work = folder / "model_obj"
     command = ["verilator", "--binary", "--timing", "--threads", "1", "--build-jobs", "1",
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", TOP, "-Mdir", str(work),
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", f"-I{INCLUDE}", "--top-module", TOP, "-Mdir", str(work),
                *overrides(parameters), *map(str, SOURCES)]
     done = subprocess.run(command, capture_output=True, text=True)
     (folder / "model_build.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
@@ -60,12 +63,20 @@ def parse(text, expected):
     return conversions
 
 
-def run(binary, folder, name, calibrate_at, first=None, last=None, step=1.0, repeats=1, noise=None):
-    """Runs the model's top and returns its conversions, keeping its output as NAME.log."""
+def run(binary, folder, name, calibrate_at, first=None, last=None, step=1.0, repeats=1, noise=None, gain_word=0,
+        offset_word=0, pairs_log2=0, readings_log2=0):
+    """Runs the model's top and returns its conversions, keeping its output as NAME.log. The trim
+    words and the averaging exponents k and m are written to the controller after each reset."""
     first = calibrate_at if first is None else first
     last = first if last is None else last
+    for name_of, word in (("gain", gain_word), ("offset", offset_word)):
+        if not isinstance(word, int) or not -(1 << 15) <= word < (1 << 15):
+            raise MeasurementError(f"the {name_of} word {word!r} is not a 16-bit signed integer")
+    if pairs_log2 not in range(11) or readings_log2 not in range(5):
+        raise MeasurementError("the averaging exponents lie outside 0 to 10 and 0 to 4")
     arguments = [str(binary), f"+calibrate_at={calibrate_at:g}", f"+first={first:g}", f"+last={last:g}",
-                 f"+step={step:g}", f"+repeats={repeats}"]
+                 f"+step={step:g}", f"+repeats={repeats}", f"+gain_word={gain_word}", f"+offset_word={offset_word}",
+                 f"+pairs_log2={pairs_log2}", f"+readings_log2={readings_log2}"]
     if noise is not None:
         arguments.append(f"+noise={noise}")
     done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)

@@ -19,6 +19,7 @@ class Parse(unittest.TestCase):
         self.assertAlmostEqual(found[0]["crossing"], 759.896989, places=6)
         self.assertEqual((found[2]["ready"], found[2]["overrange"], found[2]["cal_error"]), (1.0, 1.0, 0.0))
         self.assertEqual((found[0]["half_width"], found[0]["full_width"], found[0]["width"]), (465.251, 925.996, 763.902))
+        self.assertEqual([(one["reading"], one["alert"]) for one in found], [(-637.0, 0.0), (-623.0, 0.0), (-609.0, 1.0)])
 
     def test_analog_error_takes_the_offset_of_the_pulses(self):
         # 763.902 - (2 * 465.251 - 925.996) - 759.896989 = -0.500989
@@ -26,7 +27,8 @@ class Parse(unittest.TestCase):
         self.assertAlmostEqual(model_run.analog_error(found[0]), -0.500989, places=9)
 
     def test_wrong_count_garbled_or_unfinished_fails(self):
-        for name, expected in (("model_output.txt", 4), ("model_garbled.txt", 3), ("model_unfinished.txt", 2)):
+        for name, expected in (("model_output.txt", 4), ("model_garbled.txt", 3), ("model_unfinished.txt", 2),
+                               ("model_no_reading.txt", 3)):
             with self.subTest(name), self.assertRaises(MeasurementError):
                 model_run.parse((CASES / name).read_text(), expected)
 
@@ -36,6 +38,14 @@ class Parse(unittest.TestCase):
         self.assertIn("-GBEND=-0.0123456789012", options)
         self.assertIn("-GC_RAMP=2.6e-11", options)
         self.assertIn("-GOVERDRIVE_TEMP=0.004", options)
+
+
+class Arguments(unittest.TestCase):
+    def test_bad_words_and_exponents_fail_before_the_run(self):
+        for options in ({"gain_word": 1 << 15}, {"offset_word": -(1 << 15) - 1}, {"gain_word": 0.5},
+                        {"pairs_log2": 11}, {"readings_log2": 5}, {"readings_log2": -1}):
+            with self.subTest(**options), self.assertRaises(MeasurementError):
+                model_run.run(pathlib.Path("/nonexistent/model"), pathlib.Path("/nonexistent"), "case", 27.0, **options)
 
 
 class Parameters(unittest.TestCase):
