@@ -1275,8 +1275,16 @@ module logic_tb;
     wait_ready();
     read(120.0);
     check(alert === 1'b0, "case 22: alert after reset with the threshold at its reset value");
+    read(27.0);
+    reading27   = reading_value();
+    threshold16 = reading27 - 20;
+    write_word(ALERT_THRESHOLD, threshold16);
+    read_at_threshold(reading27, threshold16, 0, 1'b1, "threshold alone written after reset");
+    read_at_threshold(reading27, threshold16, -32, 1'b1, "at the threshold less the reset hysteresis");
+    read_at_threshold(reading27, threshold16, -33, 1'b0, "one below the reset hysteresis");
 
     wait_cycles(20);
+    check(!moved, "temperature or alert moved after the last valid");
     check(timed_readings >= 30, $sformatf("only %0d readings against the model's crossing", timed_readings));
     $display("%0d pairs accepted, %0d rejected, %0d readings, %0d against the crossing, worst %.3f counts",
              accepted, rejected, readings, timed_readings, worst_error);
