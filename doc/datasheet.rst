@@ -30,7 +30,7 @@ Block diagram
                          SEN --->+--------------+                    |                             |
                          CLR --->| enable_latch |<------ CMP ---[ comparator ]<--------------------+
                                  +--------------+---> EN, ENB, RST
-    ladrem_ctrl: SEN, HALF, CLR out, EN in; counts both clock edges, calibrates, codes
+    ladrem_ctrl: SEN, HALF, CLR out, EN in; counts both clock edges, calibrates, codes, trims, alerts
 
 Pins
 ----
@@ -81,6 +81,13 @@ Controller (ladrem_ctrl), on the clock clk:
    * - start
      - input
      - one-cycle request, ignored while busy or before ready
+   * - calibrate
+     - input
+     - one-cycle request for a new calibration with the present k, ignored while busy
+   * - cfg_write, cfg_address[2:0], cfg_data[15:0]
+     - input
+     - one-cycle write of a configuration register, taken at any time once rst_n has been high for
+       two clock edges
    * - en
      - input
      - EN of the macro, sampled on both edges of clk through two flops each
@@ -92,10 +99,14 @@ Controller (ladrem_ctrl), on the clock clk:
      - N − d in counts with one fractional bit, saturated at 0 and 4095.5
    * - offset[14:0]
      - output
-     - d, signed, with one fractional bit
+     - d of each calibration pair while calibrating, then the mean of the accepted pairs, signed,
+       with one fractional bit
+   * - temperature[15:0]
+     - output
+     - the reading in sixteenths of a degree, signed, changed only with valid
    * - valid
      - output
-     - one-cycle strobe of a new code
+     - one-cycle strobe of a new code and temperature
    * - ready
      - output
      - calibration accepted
@@ -107,7 +118,45 @@ Controller (ladrem_ctrl), on the clock clk:
      - the count saturated at 4095, the latch did not set, or the code was clipped
    * - cal_error
      - output
-     - the last calibration was rejected and is being repeated
+     - the last calibration pair was rejected and another follows
+   * - alert
+     - output
+     - the reading reached the alert threshold, or a reading was overrange
+
+Configuration registers, each cleared by rst_n to its reset value:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 12 60
+
+   * - Address
+     - Register
+     - Reset
+     - Function
+   * - 0
+     - TRIM_GAIN
+     - 0
+     - signed, scales the code by 1 + g/2^16
+   * - 1
+     - TRIM_OFFSET
+     - 0
+     - signed, sixteenths of a degree added to the reading
+   * - 2
+     - ALERT_THRESHOLD
+     - 32767
+     - signed, sixteenths; the reset value keeps the alert low on every reading in range
+   * - 3
+     - ALERT_HYSTERESIS
+     - 32
+     - unsigned, sixteenths (2 C)
+   * - 4
+     - MODE
+     - 0
+     - bits 3:0 k, 2^k calibration pairs averaged (above 10 acts as 10); bits 6:4 m, 2^m readings
+       averaged (above 4 acts as 4)
+
+The trim, alert and m words are taken when a start is accepted and k when a calibration starts,
+so a word written during a conversion acts from the next one.
 
 Operation
 ---------
@@ -124,6 +173,18 @@ saturated and d lies between −64 and +192 counts. Otherwise cal_error is set a
 repeats. Each start then gives one code with a one-cycle valid strobe. A conversion that reaches 4095
 counts ends with CLR, and its code saturates with overrange set. HALF changes only while EN is low,
 and a reset during a conversion reaches HALF only after CLR has turned the latch off.
+
+With k above 0 a calibration runs pairs back to back until 2^k of them have been accepted, and d is
+their mean. A rejected pair sets cal_error, which the next accepted pair clears. With m above 0 a
+start runs 2^m conversions back to back and gives one valid for their mean code, with overrange set
+if any of them saturated. The calibration after rst_n uses k = 0, as MODE resets to 0, and a
+calibrate request in IDLE starts another with the k written since.
+
+The code in counts, scaled by the gain word, goes through the typical curve to the temperature
+output, and the offset word is added. The controller does this in fixed point over four clock
+cycles, and valid comes within ten cycles of the fall of EN (nine at most in the logic bench). At each valid the alert is set by an
+overrange reading or by a reading at or above ALERT_THRESHOLD, and cleared by a reading below
+ALERT_THRESHOLD less ALERT_HYSTERESIS. It holds between valids, through calibrations and writes.
 
 .. code-block:: text
 
@@ -152,8 +213,10 @@ Power-up
 3. The first SEN of the calibration also wakes the PTAT generator. Its start-up leg brings V_PTAT
    within 1% of its end value in at most 18 us after the supply ramp at −40 C (startup bench,
    slow, extracted core), inside the 20 us of SEN.
-4. Wait for ready (under 200 us), then raise start for one cycle for each reading and take the code
-   on valid.
+4. Write the trim words and, if wanted, the alert words and MODE. With k above 0, wait for ready
+   and raise calibrate for one cycle.
+5. Wait for ready (under 200 us for one pair), then raise start for one cycle for each reading and
+   take the code and temperature on valid.
 
 A reset at any time repeats the calibration. The offset is held until the next reset, and d moves
 by at most 0.33 count over the range (drift bench, extracted core).
@@ -258,18 +321,18 @@ schematics. One LSB is one count of the 20 MHz clock.
 Transfer
 --------
 
-The calibrated code stands for the temperature on a straight line through the typical part's
-crossing counts at 0 and 100 C:
+The controller's temperature output follows the typical curve
 
-    T = (code − 845.33) / 2.4573 counts/C
+    T = A0 + A1·Y + A2·Y², A0 = −366.3908 C, A1 = 0.4543286 C per count, A2 = −2.466747e−5 C per count²
 
-(model sweep at tt, calibrated at 27 C, ``make model-sweep``). ``make convert`` prints this
-temperature beside the code as temperature_c. The line holds within 0.7 C of the typical part's
-own curve from −40 to 120 C. It holds for a typical part only. The counts per degree follow the
-product of the ramp capacitor and the resistors, which has no trim, so the same line reads 118 C
-at 27 C on the slow corner and −57 C on the fast one (model sweeps, slow and fast). The gain is
-proportional to absolute temperature, so a one-point trim of it removes this spread. That trim is
-later work.
+at Y, the calibrated code in counts scaled by 1 + g/2^16, plus the offset word. The curve is fitted
+to the typical model's crossing counts from −40 to 120 C (model sweep at tt, calibrated at 27 C) and
+holds them within 0.26 C. ``make convert`` prints the output as temperature_c. With both words 0 the
+output holds for a typical part only. The counts per degree follow the product of the ramp capacitor
+and the resistors, and the straight line that this curve replaced read 118 C at 27 C on the slow
+corner and −57 C on the fast one (model sweeps, slow and fast). The one-point trim at a known
+temperature sets the gain word about a pivot at −350 C, and the two-point trim sets both words.
+``python3 -m ladrem.trim`` computes the words from untrimmed readings.
 
 .. image:: transfer.png
    :width: 60%

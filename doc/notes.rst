@@ -224,6 +224,32 @@ Controller and co-simulation
   check whole, every row at every corner with convert and mismatch included. We did not start it,
   and applied the planted logic fault by hand to a scratch copy instead, where the logic bench
   gives 106 failures. CI plants it as part of the whole run.
+* **The generated include was not found.** Icarus and Verilator look for an included file in the
+  folders given with -I, not in the folder of the file that includes it, so ``ladrem_transfer.svh``
+  stopped both builds of the controller with the trim arithmetic (make ctrl-test, first build).
+  Every build now names rtl/ for includes: the make rules, vlnggen's call, the model's build and
+  the flow's VERILOG_INCLUDE_DIRS.
+* **Icarus refused a state chosen by a conditional.** ``state <= reading_last ? COMPUTE : LAUNCH``
+  is legal SystemVerilog, but Icarus 13 asks for an explicit cast of the enum, so the build stopped.
+  The choice is now an if and an else.
+* **64-bit constants widened the shifts.** The generated constants are longints, and Verilator's
+  lint flagged each product shifted and added to one as a 46-bit operand widened to 64 bits
+  (WIDTHEXPAND, a lint pass with -Wall on the first cut). The product is cast to 64 bits before
+  the shift, and the controller lints clean with -Wall.
+* **New ports clashed with the benches' own names.** The logic bench and the model's top connect
+  the controller with ``.*`` or by name, and both already had a real ``temperature`` for the model
+  and the logic bench a task named ``calibrate``. They are now model_temperature and
+  calibrate_after_reset.
+* **The logic bench saw no calibration at the start.** rst_n starts low and only rises, so the
+  bench's reset handler never ran before case 1, and its count of pairs per calibration stayed 0.
+  No calibration ever ended in the reference, and every reading of case 1 failed as taken before
+  any calibration (first run of the new bench, 57 failures with the next entry). The reference now
+  starts with one pair per calibration.
+* **The check against the crossing failed where the bench moves the trips.** Cases 11 and 12 shift
+  the calibration's trips by up to 4 us on purpose, so the calibrated code stands far from the
+  model's crossing and the output read 65 C off the curve there. The reference now moves the
+  crossing by the trip shifts that the bench itself applied, to the readings and through the
+  calibration's mean.
 
 Flow
 ----

@@ -56,6 +56,36 @@ valid for each accepted start, and that each failing case really produced what i
    * - 12
      - trips placed at 4094.5 and 4095 counts, and at codes of exactly 4095.5 and 0 and one half
        count beyond each
+   * - 13
+     - the words at reset, and both trim words at -32768 and 32767 at -40, 27 and 120 C
+   * - 14, 15
+     - one-point trim at 27 C and two-point trim at -20 and 100 C, on the typical model and on a
+       model whose ramp capacitor is 3% high
+   * - 16, 17
+     - calibrations averaged over 1 to 1024 pairs and readings over 1 to 16 conversions, with
+       trips dithered by up to 60 ns, and MODE values above the limits
+   * - 18
+     - four bad pairs in an average of four (V_PTAT/2 saturated, VTH at 0, latch not set, d above
+       the window)
+   * - 19
+     - reset in the third pair of an average of eight
+   * - 20
+     - MODE and trim words written during a reading and during a calibration
+   * - 21
+     - calibration requests while busy and together with start
+   * - 22
+     - alert one sixteenth below, at and above the threshold, at the threshold less the
+       hysteresis and one below, across writes, a calibration and a reset, on an overrange
+       reading, and with a hysteresis of 40000 sixteenths
+
+From case 13 on the bench also checks the temperature output and the alert at every valid. The
+output must lie within one sixteenth of the real-valued typical curve at the bench's own mean
+code, taken through the trim words' real effect, and within two counts of the curve at the model's
+crossing (the ±2 LSB that the conversion rows allow). After a trim it must read the model's
+temperature within 1.7 C from -40 to 120 C, a bound built from the quantisation of the reading and
+of the trim readings, the model's analog error and the curve's fit residue. The trim words are
+computed in the bench from its own untrimmed readings with the arithmetic of the trim module.
+Temperature and alert may change only with valid.
 
 Reset test
 ----------
@@ -153,3 +183,81 @@ the bench catches. None is kept.
 
 The last mutant changes only the cycle at which CLR is released in FLUSH and at which CLEAR moves
 on. No output differs by more than that cycle, so the bench cannot see it.
+
+Controller
+----------
+
+The controller gained the configuration port, averaged calibrations and readings, the temperature
+output and the alert. We ran each bench once, on this machine, with make and the flow script:
+
+.. code-block:: sh
+
+   make python-test ctrl-test logic-test reset-test
+   make flow
+   make all
+   signoff sim signoff/ladrem.toml convert --corner tt --out build/sim
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - make python-test
+     - every unittest passes, the bit-exact test of the arithmetic among them (4,943 vectors of
+       sums, exponents and words, against the transfer module in Icarus)
+   * - make ctrl-test
+     - failures = 0
+   * - make logic-test
+     - failures = 0 of 22,806 checks; 2,198 pairs accepted and 15 rejected, 155 readings, 145 of
+       them against the crossing; worst 0.50 sixteenth from the curve at the code and 0.665 C from
+       the curve at the crossing; valid at most 9 cycles after the end of its conversion; the
+       trims read the model within 0.562 C (one-point) and 0.312 C (two-point). 4.6 s of
+       simulation after a 38 s build
+   * - make reset-test
+     - unknown_bits = 0 over 29,520 checks of each copy, temperature and alert included
+   * - make flow
+     - 4,577 cells, 46,208 um2 of cells, die 336 by 336 um; route_violations = 0; setup slack
+       1.770 ns and hold slack 0.372 ns at slow, 2.293 and 0.156 ns at fast; 12 minutes on two
+       cores
+   * - convert at tt
+     - error_lsb = -1.2662 (the README gives -1.27 LSB), code 911 counts, temperature_c = 27.0
+       from the controller's output, alert = 0
+   * - convert at tt, words -1000 and 40
+     - a scratch copy of the deck with gain_word = -1000 and offset_word = 40 gives the same code
+       and temperature_c = 23.8125, which the transfer module gives for code 911 with those words
+
+The worst setup path at slow is still en into its synchroniser (2.5 ns bound), and the worst
+register-to-register path is the half-cycle path from the falling-edge sample of EN to CLR, so
+the multiplier's paths have more slack than both.
+
+Both planted logic faults were applied by hand to scratch copies of rtl/, tb/ and mk/ and run
+through the logic bench. ``trim_gain_sign`` gives failures = 100, the first at the gain word's
+upper end, and ``count_misses_last_edge`` gives failures = 2380. These scratch mutants of the new
+logic were also run once each, and none is kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mutant
+     - Failures
+   * - alert raised above the threshold instead of at it
+     - 9
+   * - threshold less hysteresis taken in 16 bits
+     - 2
+   * - mean of the pairs rounded instead of floored
+     - 5
+   * - gain word used as written, not as taken at start
+     - 3
+   * - cal_error kept through accepted pairs until the end of an average
+     - 2
+   * - output truncated instead of rounded to sixteenths
+     - 1
+   * - k taken again at every pair
+     - 3
+   * - overrange of all but the last reading of an average dropped
+     - 2
+
+The truncation mutant moves the output by at most one sixteenth, the bench's own tolerance, so the
+bench sees it once. The bit-exact test fails on it, with 2,080 of its 4,943 vectors off.
+
+We did not run ``signoff run`` on either configuration, nor the convert bench at any corner but tt.

@@ -18,7 +18,7 @@ better than 0.5 C per count from a 1.62 to 1.98 V supply and draws current only 
                       SEN --->+--------------+                    |                             |
                       CLR --->| enable_latch |<------ CMP ---[ comparator ]<--------------------+
                               +--------------+---> EN, ENB, RST
- ladrem_ctrl (SystemVerilog): SEN, HALF, CLR out, EN in; counts both clock edges, calibrates, codes
+ ladrem_ctrl (SystemVerilog): SEN, HALF, CLR out, EN in; counts both clock edges, calibrates, codes, trims, alerts
 ```
 
 ## Results
@@ -65,7 +65,8 @@ and the stock flow, with no analog netlist. `signoff/pending` lists every figure
 prints that list. The attempts behind the open rows are recorded in `runs/`, and the datasheet is
 `doc/datasheet.rst`. Four planted faults (a leaky reset switch, a mid-tap one unit off, a mirror
 unit in the wrong group in the layout, and a count that misses an edge) are each caught by their
-rows.
+rows. A fifth, a gain word whose sign is inverted, fails the logic bench on a scratch copy
+("Logic bench and reset test", Controller) and has not been through CI yet.
 
 ## Sign-off
 
@@ -81,7 +82,7 @@ core's layout and the controller's co-simulation library from source first.
 
 | Command | What it does |
 |---|---|
-| `make convert` | one whole conversion at typical with the controller in the loop, printing the code, the temperature that it stands for and its error |
+| `make convert` | one whole conversion at typical with the controller in the loop, printing the code, the controller's temperature output and its error |
 | `make test` | what CI runs: the measurement tests, the controller's testbench, then `signoff run` on the drawn core's configuration and on the whole sensor's, and the pending list |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at slow and fast |
 | `make logic-test`, `make reset-test` | the Verilator logic bench around the model, and the Icarus reset test |
@@ -100,7 +101,7 @@ Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HO
 | `xschem/` | one leaf schematic per block, drawn in xschem |
 | `layout/` | the Magic script that draws the core |
 | `spice/` | hand-written `ladrem_core.spice` and `ladrem_analog.spice` above the leaves |
-| `rtl/`, `tb/` | the controller, its d_cosim wrapper and its self-checking testbench |
+| `rtl/`, `tb/` | the controller, its fixed-point transfer, its d_cosim wrapper and its testbenches |
 | `benches/` | ngspice decks, one per bench |
 | `ladrem/` | measurement code run as post scripts and command benches |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
