@@ -86,8 +86,8 @@ Controller (ladrem_ctrl), on the clock clk:
      - one-cycle request for a new calibration with the present k, ignored while busy
    * - cfg_write, cfg_address[2:0], cfg_data[15:0]
      - input
-     - one-cycle write of a configuration register, taken at any time once rst_n has been high for
-       two clock edges
+     - one-cycle write of a configuration register, taken at any time from the third rising edge
+       of clk after rst_n rises
    * - en
      - input
      - EN of the macro, sampled on both edges of clk through two flops each

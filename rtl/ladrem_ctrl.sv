@@ -83,7 +83,7 @@ module ladrem_ctrl #(
   assign count_next = {1'b0, count} + {12'd0, increment};
 
   // CONFIGURATION REGISTERS
-  // Writes are taken from the second clock edge after rst_n rises, as the
+  // Writes are taken from the third clock edge after rst_n rises, as the
   // words share the synchronised reset. MODE keeps only the bits it uses,
   // there being no read port.
   logic signed [15:0] gain_word, trim_offset_word, threshold_word;

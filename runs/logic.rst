@@ -92,11 +92,12 @@ Reset test
 
 The bench ``reset`` (``make reset-test``) runs in Icarus. Two copies of the controller with the
 model power up under reset before any clock edge, one with the latch off and one with the latch
-left set. Every output bit (sen, half, clr, code, offset, valid, ready, busy, overrange,
-cal_error) of both copies is checked for X and Z 1 ns after each reset edge, 21 times during the
-power-up reset with no clock, and in the middle of every clock cycle from then on. The first copy
-is then reset in the middle of each calibration ramp, of a measuring ramp and of SEN, held in reset
-for 5000 cycles, and given a reset shorter than a clock cycle. The figure is the number of unknown
+left set. Every output bit (sen, half, clr, code, offset, temperature, valid, ready, busy,
+overrange, cal_error, alert) of both copies is checked for X and Z 1 ns after each reset edge, 21
+times during the power-up reset with no clock, and in the middle of every clock cycle from then on.
+The first copy is then reset with its temperature and alert set, in an averaged calibration, in the
+arithmetic after a reading, in the middle of each calibration ramp, of a measuring ramp and of SEN,
+held in reset for 5000 cycles, and given a reset shorter than a clock cycle. The figure is the number of unknown
 bits summed over every check. The bench stops with a non-zero exit if any awaited event does not
 come within 20000 cycles.
 
