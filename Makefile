@@ -5,6 +5,8 @@ CELLS := ptat_gen ctat_gen mirror_bank ramp_switch ramp_cap comparator tap_selec
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 SIGNOFF_CONFIG := signoff/ladrem.toml
+comma := ,
+space := $(empty) $(empty)
 
 .PHONY: all netlists python-test convert signoff test clean
 

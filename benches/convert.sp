@@ -119,7 +119,9 @@ btemperature temperature 0 v = (-32768*v(b_t15) + 16384*v(b_t14) + 8192*v(b_t13)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100n 300u
+* The step is held under 40 ns so that the 50 ns valid strobe, which comes after the analog
+* macro has gone quiet, always has a time point inside it.
+tran 100n 300u 0 40n
 wrdata convert.txt v(SEN) v(HALF) v(EN) v(valid) v(ready) v(ovr) v(calerr) v(code) v(offset) v(temperature) v(alert) i(vdda) v(xdut.RAMP) v(xdut.VPTAT) v(xdut.VHALF)
 .endc
 .end

@@ -181,10 +181,10 @@ if any of them saturated. The calibration after rst_n uses k = 0, as MODE resets
 calibrate request in IDLE starts another with the k written since.
 
 The code in counts, scaled by the gain word, goes through the typical curve to the temperature
-output, and the offset word is added. The controller does this in fixed point over four clock
-cycles, and valid comes within ten cycles of the fall of EN (nine at most in the logic bench). At each valid the alert is set by an
-overrange reading or by a reading at or above ALERT_THRESHOLD, and cleared by a reading below
-ALERT_THRESHOLD less ALERT_HYSTERESIS. It holds between valids, through calibrations and writes.
+output, and the offset word is added. The controller does this in fixed point with one serial
+multiplier, so valid comes 75 clock cycles (3.75 us) after the fall of EN (logic bench). At each
+valid the alert is set by an overrange reading or by a reading at or above ALERT_THRESHOLD, and
+cleared by a reading below ALERT_THRESHOLD less ALERT_HYSTERESIS. It holds between valids, through calibrations and writes.
 
 .. code-block:: text
 

@@ -1,6 +1,6 @@
 import sys
 
-from ladrem import blocks, fit, model_run
+from ladrem import blocks, fit, model_run, trim
 from ladrem.blocks import ROOT
 from ladrem.convert import figures as convert_figures
 from ladrem.convert import load as convert_load
@@ -110,21 +110,54 @@ def transistor_code(setup):
     return convert_figures(convert_load(setup["folder"] / "convert.txt"), setup["vdd"])
 
 
-def model_conversion(setup, parameters):
-    binary = model_run.build(setup["folder"], parameters)
-    conversions = model_run.run(binary, setup["folder"], "model_convert_rnm", setup["temp"])
-    conversion = conversions[0]
-    if (conversion["ready"], conversion["overrange"], conversion["cal_error"]) != (1, 0, 0):
-        raise MeasurementError("the model's conversion ended without ready or with overrange or cal_error set")
-    return conversion
+def model_conversion(setup, binary):
+    return model_run.check_flags(model_run.run(binary, setup["folder"], "model_convert_rnm", setup["temp"]))[0]
+
+
+# TRIM
+# The model is trimmed as a part is: untrimmed readings at known temperatures give the words,
+# and a sweep in 1 C steps, calibrated at 27 C, reads with them.
+TRIM_AT = 27.0
+TWO_POINT_AT = (0.0, 100.0)
+SWEEP = (-40.0, 120.0, 1.0)
+
+
+def worst_reading(conversions):
+    """The error of the reading farthest from its temperature, in C, and that temperature."""
+    if not conversions:
+        raise MeasurementError("there is no conversion to judge")
+    errors = [(one["reading"] / 16 - one["temperature"], one["temperature"]) for one in conversions]
+    return max(errors, key=lambda error: abs(error[0]))
+
+
+def trimmed_sweep(binary, folder, name, gain, offset):
+    return worst_reading(model_run.check_flags(model_run.run(binary, folder, name, TRIM_AT, *SWEEP, gain_word=gain,
+                                                             offset_word=offset)))
+
+
+def trim_figures(binary, folder):
+    point = model_run.check_flags(model_run.run(binary, folder, "model_trim_point", TRIM_AT))[0]
+    gain, offset = trim.one_point(int(point["reading"]), TRIM_AT)
+    error, at = trimmed_sweep(binary, folder, "model_trim_sweep", gain, offset)
+    first, last = TWO_POINT_AT
+    points = model_run.check_flags(model_run.run(binary, folder, "model_two_point", TRIM_AT, first, last,
+                                                 last - first))
+    two_gain, two_offset = trim.two_point(*((one["temperature"], int(one["reading"])) for one in points))
+    two_error, two_at = trimmed_sweep(binary, folder, "model_two_point_sweep", two_gain, two_offset)
+    return {"untrimmed_error_c": point["reading"] / 16 - TRIM_AT, "trim_gain_word": gain,
+            "trim_offset_word": offset, "trim_error_c": error, "trim_error_at_c": at,
+            "two_point_gain_word": two_gain, "two_point_offset_word": two_offset,
+            "two_point_error_c": two_error, "two_point_error_at_c": two_at}
 
 
 def main():
     setup = blocks.environment()
     parameters, info = characterise(setup)
-    model = model_conversion(setup, parameters)
+    binary = model_run.build(setup["folder"], parameters)
+    model = model_conversion(setup, binary)
+    trimmed = trim_figures(binary, setup["folder"])
     transistors = transistor_code(setup)
-    report(figures_of(parameters) | info | {
+    report(figures_of(parameters) | info | trimmed | {
         "model_code_counts": model["code"],
         "model_offset_counts": model["offset"],
         "model_crossing_counts": model["crossing"],

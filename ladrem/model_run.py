@@ -92,3 +92,12 @@ def analog_error(conversion):
     """The calibrated error before quantisation: the conversion's pulse less the offset of the two
     calibration pulses before it, less the crossing, in counts."""
     return conversion["width"] - (2 * conversion["half_width"] - conversion["full_width"]) - conversion["crossing"]
+
+
+def check_flags(conversions):
+    """The conversions, refusing one that ended without ready or with overrange or cal_error set."""
+    for one in conversions:
+        if (one["ready"], one["overrange"], one["cal_error"]) != (1, 0, 0):
+            raise MeasurementError(f"the conversion at {one['temperature']:g} C ended without ready or with "
+                                   "overrange or cal_error set")
+    return conversions

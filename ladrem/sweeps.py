@@ -34,13 +34,6 @@ def worst(conversions):
     return conversions[int(np.argmax(np.abs(errors(conversions))))]
 
 
-def check_flags(conversions):
-    for one in conversions:
-        if (one["ready"], one["overrange"], one["cal_error"]) != (1, 0, 0):
-            raise MeasurementError(f"the conversion at {one['temperature']:g} C ended without ready or with "
-                                   "overrange or cal_error set")
-
-
 # Columns of every conversion table in runs/, model or transistors
 TABLE_COLUMNS = ("corner", "calibrated_at_c", "temperature_c", "code_counts", "offset_counts", "crossing_counts",
                  "error_lsb", "analog_error_lsb")
@@ -126,7 +119,7 @@ def main(argv):
 
     if what == "sweep":
         conversions = model_run.run(binary, folder, "model_sweep", SWEEP_CALIBRATION_C, first, last, step)
-        check_flags(conversions)
+        model_run.check_flags(conversions)
         write_table(folder / f"model_sweep_{corner}.csv", corner, made_by, conversions)
         found = sweep_figures(conversions)
     elif what == "record":
@@ -134,7 +127,7 @@ def main(argv):
         for calibrated_at in RECORD_CALIBRATIONS_C:
             conversions += model_run.run(binary, folder, f"calibration_record_{calibrated_at:g}", calibrated_at,
                                          first, last, step)
-        check_flags(conversions)
+        model_run.check_flags(conversions)
         write_table(folder / f"calibration_record_{corner}.csv", corner, made_by, conversions)
         found = record_figures(conversions)
     else:
@@ -144,7 +137,7 @@ def main(argv):
         noise_file.write_text("".join(f"{value:.6e}\n" for value in values))
         conversions = model_run.run(binary, folder, "model_noise", setup["temp"], repeats=NOISE_REPEATS,
                                     noise=noise_file.name)
-        check_flags(conversions)
+        model_run.check_flags(conversions)
         write_table(folder / f"model_noise_{corner}.csv", corner, made_by, conversions)
         found = noise_figures(conversions, sigma)
     report(model.figures_of(parameters) | info | found)

@@ -67,7 +67,33 @@ def two_point(first, second):
     return words(scale, low_c - float(transfer.temperature(low, scale)))
 
 
+def runs_readings(root, corner, temperatures, vdd):
+    """Untrimmed readings of the convert bench's runs at a corner, from signoff's run folders."""
+    from ladrem.convert import figures, load
+    from ladrem.points import folders
+
+    runs = folders(root, corner)
+    readings = []
+    for celsius in temperatures:
+        if celsius not in runs:
+            raise MeasurementError(f"{root} has no run of {corner} at {celsius:g} C")
+        found = figures(load(runs[celsius] / "convert.txt"), vdd)
+        readings.append((celsius, int(round(found["temperature_c"] * 2**transfer.OUTPUT_FRACTION))))
+    return readings
+
+
 def main(argv):
+    if argv[:1] == ["runs"]:
+        if len(argv) not in (5, 6):
+            raise MeasurementError("give runs FOLDER CORNER VDD C [C]")
+        try:
+            vdd, temperatures = float(argv[3]), [float(word) for word in argv[4:]]
+        except ValueError:
+            raise MeasurementError("the supply and temperatures must be numbers") from None
+        readings = runs_readings(argv[1], argv[2], temperatures, vdd)
+        for celsius, reading in readings:
+            print(f"reading_at_{celsius:g}_c = {reading / 2**transfer.OUTPUT_FRACTION:g}")
+        argv = ["one-point" if len(readings) == 1 else "two-point"] + [f"{value:g}" for pair in readings for value in pair]
     try:
         numbers = [float(word) for word in argv[1:]]
     except ValueError:

@@ -1,8 +1,6 @@
 MODEL_CONFIG := runs/model.toml
 MODEL_CORNERS := tt slow fast
 MODEL_OUT := $(BUILD)/signoff/model-records
-comma := ,
-space := $(empty) $(empty)
 
 .PHONY: model-sweep calibration-record model-noise convert-points
 

@@ -41,10 +41,18 @@ module ladrem_transfer (
   assign x_low  = x_raw < 0;
   assign x_high = x_raw > $signed({9'd0, X_LIMIT});
 
-  // SHARED MULTIPLIER
-  // The widths hold every product of the 16-bit words and the clipped code.
+  // SHARED SERIAL MULTIPLIER
+  // One bit of the scale factor a cycle, so a product takes SCALE_BITS cycles after its start.
+  // The result is needed once a conversion, and a parallel multiplier was most of the
+  // controller's area.
+  localparam int SCALE_BITS = 21;
+
   logic signed [24:0] factor_code;
   logic signed [20:0] factor_scale;
+  logic               start;
+  logic        [4:0]  bit_index;
+  logic signed [45:0] addend;       // factor_code shifted to the bit in hand
+  logic        [20:0] multiplier;   // bits of factor_scale still to take
   logic signed [45:0] product;
 
   always_comb begin
@@ -56,41 +64,62 @@ module ladrem_transfer (
     endcase
   end
 
-  assign product = factor_code * factor_scale;
-
   // STEPS
+  // The top bit of the scale factor weighs -2^20, so its partial product is subtracted.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      step    <= WAIT;
-      x       <= '0;
-      clipped <= 1'b0;
-      y       <= '0;
-      inner   <= '0;
-      curve   <= '0;
+      step       <= WAIT;
+      start      <= 1'b0;
+      x          <= '0;
+      clipped    <= 1'b0;
+      y          <= '0;
+      inner      <= '0;
+      curve      <= '0;
+      bit_index  <= '0;
+      addend     <= '0;
+      multiplier <= '0;
+      product    <= '0;
     end else begin
-      case (step)
-        SCALE: begin
-          y    <= 25'($signed({2'b00, x}) + (product >>> TRANSFER_GAIN_SHIFT));
-          step <= INNER;
-        end
+      if (start) begin
+        addend     <= 46'(factor_code);
+        multiplier <= factor_scale;
+        product    <= '0;
+        bit_index  <= '0;
+        start      <= 1'b0;
+      end else if ((step == SCALE || step == INNER || step == CURVE) && bit_index < 5'(SCALE_BITS)) begin
+        if (multiplier[0])
+          product <= bit_index == 5'(SCALE_BITS - 1) ? product - addend : product + addend;
+        addend     <= addend <<< 1;
+        multiplier <= multiplier >> 1;
+        bit_index  <= bit_index + 1'b1;
+      end else begin
+        case (step)
+          SCALE: begin
+            y     <= 25'($signed({2'b00, x}) + (product >>> TRANSFER_GAIN_SHIFT));
+            step  <= INNER;
+            start <= 1'b1;
+          end
 
-        INNER: begin
-          inner <= 21'(TRANSFER_B1 + (64'(product) >>> TRANSFER_INNER_SHIFT));
-          step  <= CURVE;
-        end
+          INNER: begin
+            inner <= 21'(TRANSFER_B1 + (64'(product) >>> TRANSFER_INNER_SHIFT));
+            step  <= CURVE;
+            start <= 1'b1;
+          end
 
-        CURVE: begin
-          curve <= 26'(TRANSFER_A0 + (64'(product) >>> TRANSFER_OUTER_SHIFT));
-          step  <= RESULT;
-        end
+          CURVE: begin
+            curve <= 26'(TRANSFER_A0 + (64'(product) >>> TRANSFER_OUTER_SHIFT));
+            step  <= RESULT;
+          end
 
-        default: step <= WAIT;
-      endcase
+          default: step <= WAIT;
+        endcase
+      end
 
       if (load) begin
         x       <= x_low ? '0 : (x_high ? X_LIMIT : x_raw[22:0]);
         clipped <= x_low || x_high;
         step    <= SCALE;
+        start   <= 1'b1;
       end
     end
 

@@ -211,15 +211,17 @@ output and the alert. We ran each bench once, on this machine, with make and the
    * - make logic-test
      - failures = 0 of 22,806 checks; 2,198 pairs accepted and 15 rejected, 155 readings, 145 of
        them against the crossing; worst 0.50 sixteenth from the curve at the code and 0.665 C from
-       the curve at the crossing; valid at most 9 cycles after the end of its conversion; the
-       trims read the model within 0.562 C (one-point) and 0.312 C (two-point). 4.6 s of
-       simulation after a 38 s build
+       the curve at the crossing; valid at most 75 cycles after the end of its conversion, with
+       the serial multiplier below; the trims read the model within 0.562 C (one-point) and
+       0.312 C (two-point). 5.7 s of simulation after the build
    * - make reset-test
      - unknown_bits = 0 over 29,520 checks of each copy, temperature and alert included
    * - make flow
-     - 4,577 cells, 46,208 um2 of cells, die 336 by 336 um; route_violations = 0; setup slack
-       1.770 ns and hold slack 0.372 ns at slow, 2.293 and 0.156 ns at fast; 12 minutes on two
-       cores
+     - with one parallel multiplier: 4,577 cells, 46,208 um2 of cells, die 336 by 336 um;
+       route_violations = 0; setup slack 1.770 ns and hold slack 0.372 ns at slow, 2.293 and
+       0.156 ns at fast; 12 minutes on two cores. With the serial multiplier that replaced it:
+       3,942 cells, 38,622 um2, die 304 by 304 um; route_violations = 0; setup and hold slack
+       1.755 and 0.578 ns at slow, 2.283 and 0.155 ns at fast; 9 minutes on two cores
    * - convert at tt
      - error_lsb = -1.2662 (the README gives -1.27 LSB), code 911 counts, temperature_c = 27.0
        from the controller's output, alert = 0
@@ -230,6 +232,13 @@ output and the alert. We ran each bench once, on this machine, with make and the
 The worst setup path at slow is still en into its synchroniser (2.5 ns bound), and the worst
 register-to-register path is the half-cycle path from the falling-edge sample of EN to CLR, so
 the multiplier's paths have more slack than both.
+
+The parallel multiplier was then replaced by a serial one that takes one bit of the scale factor
+a cycle, because the result is needed once a conversion. valid now comes 75 cycles after the end
+of the conversion, the bit-exact test passes with its limit raised to 80 cycles, and the controller
+testbench and the logic bench wait up to 80 cycles for a result. Both planted faults were run again
+by hand on scratch copies: ``trim_gain_sign`` gives failures = 100 and ``count_misses_last_edge``
+failures = 2380.
 
 Both planted logic faults were applied by hand to scratch copies of rtl/, tb/ and mk/ and run
 through the logic bench. ``trim_gain_sign`` gives failures = 100, the first at the gain word's

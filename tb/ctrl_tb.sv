@@ -11,6 +11,7 @@ module ctrl_tb;
   localparam real NEVER       = -1.0;   // ramp override: comparator never trips
   localparam real NO_LATCH    = -2.0;   // ramp override: latch does not set
   localparam int  CYCLE_LIMIT = 400000;
+  localparam int  RESULT_CYCLES = 80;  // from the end of a conversion to valid, three serial products
   localparam int  CALIBRATION_LIMIT = 2 * (SETTLE + COUNT_LIMIT / 2 + 50);
 
   logic        clk   = 1'b0;
@@ -180,7 +181,7 @@ module ctrl_tb;
       model_overrange = saturated || difference < 0 || difference > CODE_LIMIT;
       if (measurement_open) report("previous conversion gave no valid");
       measurement_open = 1'b1;
-      measurement_due  = cycle + 10;
+      measurement_due  = cycle + RESULT_CYCLES;
       measurements++;
     end
   endtask
@@ -299,7 +300,7 @@ module ctrl_tb;
     real measured;
     ramp_counts = ramp;
     pulse_start();
-    wait_valid(SETTLE + COUNT_LIMIT / 2 + 50);
+    wait_valid(SETTLE + COUNT_LIMIT / 2 + RESULT_CYCLES + 50);
     measured = code / 2.0;
     $display("  ramp %8.3f counts, code %7.1f, overrange %b", ramp, measured, overrange);
     if (measured - ramp >= 1.0 || ramp - measured >= 1.0 || overrange)
@@ -433,7 +434,7 @@ module ctrl_tb;
     pulse_start();
     wait_ramp(300);
     pulse_start();
-    wait_valid(SETTLE + COUNT_LIMIT / 2);
+    wait_valid(SETTLE + COUNT_LIMIT / 2 + RESULT_CYCLES);
     wait_cycles(2 * SETTLE);
     if (sen_rises - rises_before != 1 || valids - valids_before != 1)
       report($sformatf("%0d conversions and %0d valids for one accepted start",
@@ -444,12 +445,12 @@ module ctrl_tb;
     $display("case 5: conversions that must be flagged");
     ramp_queue = '{NEVER};
     pulse_start();
-    wait_valid(SETTLE + COUNT_LIMIT / 2 + 50);
+    wait_valid(SETTLE + COUNT_LIMIT / 2 + RESULT_CYCLES + 50);
     $display("  never trips: code %.1f, overrange %b", code / 2.0, overrange);
     if (overrange !== 1'b1) report("saturated count not flagged");
     ramp_queue = '{NO_LATCH};
     pulse_start();
-    wait_valid(SETTLE + 50);
+    wait_valid(SETTLE + RESULT_CYCLES + 50);
     $display("  latch not set: code %.1f, overrange %b", code / 2.0, overrange);
     if (overrange !== 1'b1) report("missing latch not flagged");
     convert(800.8);

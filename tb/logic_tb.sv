@@ -11,7 +11,8 @@ module logic_tb;
   localparam int  CODE_LIMIT  = 8191;
   localparam int  CYCLE_LIMIT = 12000000;
   localparam int  WAIT_LIMIT  = 40000;    // cycles, two rejected calibrations that saturate
-  localparam int  DUE_CYCLES  = 10;       // from the end of a conversion to its result
+  localparam int  DUE_CYCLES  = 10;       // from the end of a calibration to its result
+  localparam int  RESULT_CYCLES = 80;     // from the end of a conversion to valid, three serial products
 
   // Slow ramp for the overrange cases: its full ramp at 27 C is 4100 counts. Every parameter
   // that sets the crossing is given, so the case does not follow the typical model's values.
@@ -425,7 +426,7 @@ module logic_tb;
         curve_crossing   = curve_crossing_sum / readings_wanted - result_shift;
         reading_expected = reading_trip_sum / readings_wanted - result_counts;
         measurement_open = 1'b1;
-        measurement_due  = cycle + DUE_CYCLES;
+        measurement_due  = cycle + RESULT_CYCLES;
       end
     end
   endtask

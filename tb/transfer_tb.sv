@@ -3,7 +3,7 @@
 module transfer_tb;
 
   localparam real PERIOD = 50.0;  // ns
-  localparam int  STEP_LIMIT = 10;  // cycles from load to done
+  localparam int  STEP_LIMIT = 80;  // cycles from load to done, three serial products
 
   logic               clk     = 1'b0;
   logic               reset_n = 1'b0;

@@ -6,7 +6,7 @@ import unittest
 
 import numpy as np
 
-from ladrem import sweeps
+from ladrem import model_run, sweeps
 from ladrem.waveforms import MeasurementError
 
 
@@ -44,7 +44,7 @@ class Worst(unittest.TestCase):
     def test_flags_fail(self):
         for flags in ((0, 0, 0), (1, 1, 0), (1, 0, 1)):
             with self.assertRaises(MeasurementError):
-                sweeps.check_flags([conversion(27, 27, 900.0, 900.0, flags=flags)])
+                model_run.check_flags([conversion(27, 27, 900.0, 900.0, flags=flags)])
 
 
 class Record(unittest.TestCase):
