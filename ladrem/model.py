@@ -135,9 +135,14 @@ def trimmed_sweep(binary, folder, name, gain, offset):
                                                              offset_word=offset)))
 
 
-def trim_figures(binary, folder):
+def one_point_words(binary, folder):
+    """The words of the one-point trim at TRIM_AT, from the model's untrimmed conversion there."""
     point = model_run.check_flags(model_run.run(binary, folder, "model_trim_point", TRIM_AT))[0]
-    gain, offset = trim.one_point(int(point["reading"]), TRIM_AT)
+    return trim.one_point(int(point["reading"]), TRIM_AT), point
+
+
+def trim_figures(binary, folder):
+    (gain, offset), point = one_point_words(binary, folder)
     error, at = trimmed_sweep(binary, folder, "model_trim_sweep", gain, offset)
     first, last = TWO_POINT_AT
     points = model_run.check_flags(model_run.run(binary, folder, "model_two_point", TRIM_AT, first, last,

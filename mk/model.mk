@@ -2,7 +2,7 @@ MODEL_CONFIG := runs/model.toml
 MODEL_CORNERS := tt slow fast
 MODEL_OUT := $(BUILD)/signoff/model-records
 
-.PHONY: model-sweep calibration-record model-noise convert-points
+.PHONY: model-sweep calibration-record model-noise convert-points trim-points
 
 # MODEL RECORDS OUTSIDE CI
 # Each target fits the model at every corner from its own block benches and runs it there.
@@ -44,3 +44,13 @@ convert-points: all
 	  --at temp=-40,27,120 -j 2 --out $(MODEL_OUT)/convert > runs/convert_points.log 2>&1
 	@cat runs/convert_points.log
 	$(PYTHON) -m ladrem.points $(MODEL_OUT)/convert/spec/convert runs/convert_points.csv
+
+# TRIMMED TRANSISTOR POINTS
+# The trim_points bench at every corner: trimmed at 27 C and read at -40 and 120 C.
+trim-points: all
+	@mkdir -p $(MODEL_OUT)
+	rm -f runs/trim_points.csv
+	-signoff sim signoff/ladrem.toml trim_points --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 2 \
+	  --out $(MODEL_OUT)/trim_points > runs/trim_points.log 2>&1
+	@cat runs/trim_points.log
+	$(PYTHON) -m ladrem.points trim $(MODEL_OUT)/trim_points/spec/trim_points runs/trim_points.csv
