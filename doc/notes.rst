@@ -458,3 +458,27 @@ the benches of the model records). These traps were met while fitting it.
   temp=-40,27,120`` writes ``tt_temp_-40.0``, and the points script, which looked for
   ``tt_temp_-40``, failed on the first point (make convert-points). The script now reads the
   temperature from the folder's name.
+
+Trim
+----
+
+The controller reports a temperature through the typical curve, after a trim of two words. These
+failures were met while building the trim and its benches.
+
+* **The typical line left 2.75 C after a one-point trim.** A part off typical reads through the
+  line with its gain scaled, but the line misses the typical part's own bend by 1.2 C, and the bend
+  scales with the part, so the slow corner kept 2.75 C at 120 C (model sweeps, scratch script with
+  the controller's arithmetic). The controller now holds the typical curve, a quadratic in the code,
+  which leaves 0.18 C at tt, 0.70 at slow and 0.38 at fast.
+* **A pivot at the curve's zero of code left 1.4 C of process.** Turning the gain about the code's
+  zero (-366 C) left 1.44 C at slow and 1.29 C at fast, of opposite signs, because process moves
+  the transfer about a point near -345 C. The pivot is -350 C (same sweeps). A pivot further down
+  would cost less mismatch, so the choice is recorded in the trim budget.
+* **The convert bench missed the valid strobe.** Once the arithmetic moved valid 75 cycles after
+  the fall of EN, the macro was quiet, the solver took 100 ns steps, and the 50 ns strobe fell
+  between two time points (trim_points bench, tt, the -40 C conversion). The dac_bridge's edges
+  do not force a time point. The bench now holds its step under 40 ns, which costs about half as
+  much time again on each conversion.
+* **A parallel multiplier was most of the controller.** The arithmetic with one 25 by 21 bit
+  multiplier made the controller 46,000 um2 of cells against 5,500 before (make flow). The result
+  is needed once a conversion, so the multiplier now takes one bit of the scale factor a cycle.
