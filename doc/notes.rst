@@ -479,6 +479,8 @@ failures were met while building the trim and its benches.
   between two time points (trim_points bench, tt, the -40 C conversion). The dac_bridge's edges
   do not force a time point. The bench now holds its step under 40 ns, which costs about half as
   much time again on each conversion.
-* **A parallel multiplier was most of the controller.** The arithmetic with one 25 by 21 bit
-  multiplier made the controller 46,000 um2 of cells against 5,500 before (make flow). The result
-  is needed once a conversion, so the multiplier now takes one bit of the scale factor a cycle.
+* **The controller grew eightfold.** With the trim, averaging and alert it came to 46,208 um2 of
+  cells against 5,500 before (make flow), of which one 25 by 21 bit multiplier was a sixth. The
+  result is needed once a conversion, so the multiplier now takes one bit of the scale factor a
+  cycle and the controller is 38,622 um2 (make flow). The rest is the registers of the words, their
+  working copies, the sums and the arithmetic's steps.
