@@ -116,7 +116,8 @@ def main(argv):
         return
     if len(argv) == 2 and argv[0] == "fit":
         from ladrem.datasheet import read_table
-        rows = sorted((row for row in read_table(argv[1]) if row["calibrated_at_c"] == 27),
+        columns = ("calibrated_at_c", "temperature_c", "crossing_counts")
+        rows = sorted((row for row in read_table(argv[1], columns) if row["calibrated_at_c"] == 27),
                       key=lambda row: row["temperature_c"])
         (a0, a1, a2), residue = fit([row["temperature_c"] for row in rows], [row["crossing_counts"] for row in rows])
         print(f"A0 = {a0:.10g}\nA1 = {a1:.9g}\nA2 = {a2:.9g}\nresidue_c = {residue:.4f}")

@@ -8,6 +8,9 @@ DATASHEET_DIR := $(BUILD)/datasheet
 datasheet-data: all
 	signoff sim $(SIGNOFF_CONFIG) mismatch --corner tt --samples 30 -j 3 --out $(DATASHEET_DIR)/mismatch
 	$(PYTHON) -m ladrem.datasheet readings $(DATASHEET_DIR)/mismatch/spec/mismatch runs/mismatch_readings.csv
+	signoff sim $(SIGNOFF_CONFIG) trim_mismatch --corner tt --samples 30 -j 3 --out $(DATASHEET_DIR)/trim_mismatch
+	$(PYTHON) -m ladrem.datasheet trimmed $(DATASHEET_DIR)/trim_mismatch/spec/trim_mismatch \
+	  runs/trim_mismatch_errors.csv
 
 datasheet-plots:
 	$(PYTHON) -m ladrem.datasheet plots --runs runs --out doc

@@ -17,6 +17,7 @@ class Table(unittest.TestCase):
         self.assertEqual(rows[1]["temperature_c"], 120.0)
         self.assertEqual(rows[2]["calibrated_at_c"], -40.0)
         self.assertAlmostEqual(rows[2]["error_lsb"], -1.2)
+        self.assertAlmostEqual(rows[1]["reading_c"], 120.125)
 
     def test_bad_tables_fail(self):
         for name in ("no_error.csv", "garbled.csv", "absent.csv"):
@@ -60,6 +61,26 @@ class Readings(unittest.TestCase):
         rows = datasheet.read_table(record, ("sample", "reading_c"))
         self.assertEqual([row["sample"] for row in rows], [3.0, 4.0])
         self.assertAlmostEqual(rows[1]["reading_c"], 17.0, places=3)
+
+
+class TrimmedErrors(unittest.TestCase):
+    def test_samples_and_record(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        for number in (7, 1):
+            run = folder / f"tt_sample_{number}"
+            run.mkdir()
+            shutil.copy(CASES / "trim_mismatch" / "sample.txt", run / "trim_mismatch.txt")
+        errors = datasheet.trimmed_errors(folder)
+        self.assertEqual(list(errors), [1, 7])
+        self.assertEqual(errors[1], (0.125, -0.25))
+        record = folder / "errors.csv"
+        datasheet.write_trimmed_errors(errors, record)
+        rows = datasheet.read_table(record, datasheet.TRIM_COLUMNS)
+        self.assertEqual(rows[1]["error_hot_c"], -0.25)
+        (folder / "tt_sample_7" / "trim_mismatch.txt").write_text("sample -40 0.29\n")
+        with self.assertRaises(MeasurementError):
+            datasheet.trimmed_errors(folder)
 
 
 if __name__ == "__main__":

@@ -38,8 +38,9 @@ class Curve(unittest.TestCase):
         np.testing.assert_allclose(transfer.temperature(transfer.code_of(celsius)), celsius, atol=1e-9)
 
     def test_constants_follow_the_typical_sweep(self):
-        rows = sorted((row for row in datasheet.read_table(RUNS / "model_sweep_tt.csv") if row["calibrated_at_c"] == 27),
-                      key=lambda row: row["temperature_c"])
+        columns = ("calibrated_at_c", "temperature_c", "crossing_counts")
+        rows = sorted((row for row in datasheet.read_table(RUNS / "model_sweep_tt.csv", columns)
+                       if row["calibrated_at_c"] == 27), key=lambda row: row["temperature_c"])
         (a0, a1, a2), _ = transfer.fit([row["temperature_c"] for row in rows], [row["crossing_counts"] for row in rows])
         counts = np.linspace(700, 1300, 7)
         np.testing.assert_allclose(transfer.temperature(counts), np.polyval((a2, a1, a0), counts), atol=0.01)
