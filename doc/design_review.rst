@@ -185,3 +185,53 @@ clean clone and a fixed-seed sample of single mirror units. Figures in the fixes
      - The ngspice source path holds only the patched shim, given relative to the build folder, and
        the build refuses a library without the patched shim's marker symbol.
      - CI run from a clone under a folder with capitals
+
+Cases of the review beyond the specification
+--------------------------------------------
+
+The plan for a reading in degrees on every part was reviewed with the design as built and a trim
+study of the extracted core's DC ratio at seven process and passive corners and 30 mismatch
+samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1. No single pivot meets process and mismatch
+     - A gain trim about -344 C left 2.26 C of process at slow and 2.20 C of mismatch at three sigma.
+       Process moves the gain and mismatch the offset, two unknowns for one trim point.
+     - high
+     - A budget per corner was written first (run record "Trim budget"). The controller holds the
+       typical curve, a quadratic in the code, and the one-point trim scales the code about a pivot
+       at -350 C, which leaves 0.18, 0.70 and 0.38 C of process at tt, slow and fast on the model
+       sweeps. A two-point trim sets both words. The mismatch term is shrunk in the core (run
+       record "Trim").
+     - rows trim_error, trim_points, trim_mismatch and trim_mismatch_cold; the two-point residue
+       printed as trim_two_point
+   * - T2. Noise in the default mode exceeds the trim budget
+     - One pair's offset noise, 3.84 LSB three sigma at tt, is frozen at every power-up and into
+       the trim reading, which the trim scales by 1.25 at 120 C. The trim rows, from DC ratios and
+       noiseless transients, cannot see it.
+     - high
+     - Trimming and the alert assume the averaged mode. The budget carries the noise terms of both
+       modes.
+     - run record "Trim budget"; project row calibration_noise_averaged
+   * - T3. 256 pairs miss the noise row, and an average hides a bad pair
+     - 4.04/sqrt(256) is 0.253 LSB at slow, slow noise averages less than a square root, and one
+       saturated half conversion moves a mean of 256 pairs by about 28 counts, inside the window.
+     - medium
+     - k runs to 10, and the row integrates the spectra down to 1/(2^k T_pair) with the comb of the
+       pairs' real timing. Each pair is accepted or rejected on its own before it enters the sum.
+     - project row calibration_noise_averaged; logic bench, cases of a bad pair inside an average
+   * - T4. Transistor rows at the ends alone can miss a peak inside the range
+     - Three calibrated whole-circuit runs per corner are costly, and the study's figures are
+       maxima over the whole range.
+     - medium
+     - The model carries the trimmed sweep in 1 C steps at every corner, and transistor conversions
+       at -40 and 120 C with the controller in the loop check it.
+     - rows trim_error and trim_points
