@@ -13,9 +13,9 @@ SWEEP = (-40.0, 120.0, 1.0)  # C
 SWEEP_CALIBRATION_C = 27.0
 RECORD_CALIBRATIONS_C = (-40.0, 27.0, 120.0)
 # Three sigma of d = 2 N_half - N_full from the noise bench, extracted core (run record
-# "Calibration noise", attempt 2). Each conversion gets a third of that over sqrt(5), so that d
+# "Calibration noise", attempt 3). Each conversion gets a third of that over sqrt(5), so that d
 # spreads as the bench says when the conversions are taken as independent.
-NOISE_THREE_SIGMA_LSB = {"tt": 3.87, "slow": 4.03, "fast": 3.47}
+NOISE_THREE_SIGMA_LSB = {"tt": 3.84, "slow": 4.04, "fast": 3.40}
 NOISE_REPEATS = 500
 NOISE_SEED = 1
 CONVERSIONS_PER_REPEAT = 3

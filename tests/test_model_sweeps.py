@@ -85,9 +85,9 @@ class Record(unittest.TestCase):
 
 class Noise(unittest.TestCase):
     def test_sigma_of_one_conversion(self):
-        # 3.87 LSB three sigma of d = 2 N_half - N_full is 0.577 LSB a conversion, 28.8 ns
-        self.assertAlmostEqual(sweeps.noise_sigma_s("tt") * 1e9, 3.87 / 3 / math.sqrt(5) * 50, places=9)
-        self.assertAlmostEqual(sweeps.noise_sigma_s("tt") * 1e9, 28.85, places=2)
+        # 3.84 LSB three sigma of d = 2 N_half - N_full is 0.572 LSB a conversion, 28.6 ns
+        self.assertAlmostEqual(sweeps.noise_sigma_s("tt") * 1e9, 3.84 / 3 / math.sqrt(5) * 50, places=9)
+        self.assertAlmostEqual(sweeps.noise_sigma_s("tt") * 1e9, 28.62, places=2)
 
     def test_unknown_corner_fails(self):
         with self.assertRaises(MeasurementError):
