@@ -479,6 +479,15 @@ failures were met while building the trim and its benches.
   between two time points (trim_points bench, tt, the -40 C conversion). The dac_bridge's edges
   do not force a time point. The bench now holds its step under 40 ns, which costs about half as
   much time again on each conversion.
+* **The strobe was lost where ngspice's time fell behind the co-simulation.** With the step held
+  under 40 ns the convert bench still found no valid at fast, -40 and 120 C (make convert-points),
+  while the code and the temperature that valid strobes had arrived. Both runs logged "XSPICE time
+  is behind vtime" within 30 ns of the strobe: d_cosim cannot take back a step. A step of 10 or
+  20 ns moved the warnings but did not remove them, and a clock made by an analog source removed
+  them at seven times the run time (scratch copies of the fast deck). The d_cosim wrapper now holds
+  the bench's valid node for three clock cycles after the controller's one-cycle valid, which
+  left the edges of SEN and EN where they were in the failing runs, to the nanosecond, and gave -1.31 LSB
+  at fast, 120 C. The controller's own strobe stays one cycle.
 * **The controller grew eightfold.** With the trim, averaging and alert it came to 46,208 um2 of
   cells against 5,500 before (make flow), of which one 25 by 21 bit multiplier was a sixth. The
   result is needed once a conversion, so the multiplier now takes one bit of the scale factor a
