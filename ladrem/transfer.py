@@ -9,9 +9,9 @@ from ladrem.waveforms import MeasurementError
 # counts at tt from -40 to 120 C (model sweep, runs/model_sweep_tt.csv). The controller holds the
 # same curve in fixed point (TRANSFER_A0, _B1, _B2 below). A part off typical reads through the
 # curve after its gain word has scaled its code, so the curve's bend scales with the part.
-A0 = -366.3908086
-A1 = 0.454328642
-A2 = -2.46674700e-05
+A0 = -366.4357642
+A1 = 0.454443839
+A2 = -2.47503151e-05
 
 # FIXED POINT
 # x is the code in counts with CODE_FRACTION fractional bits. The gain word g scales it by

@@ -6,6 +6,6 @@ localparam int TRANSFER_GAIN_SHIFT    = 16;
 localparam int TRANSFER_INNER_SHIFT   = 24;
 localparam int TRANSFER_OUTER_SHIFT   = 20;
 localparam int TRANSFER_ROUND_SHIFT   = 8;
-localparam longint TRANSFER_A0 = -1500737;  // A0 = -366.3908086 C
-localparam longint TRANSFER_B1 = 952796;  // A1 = 0.454328642 C per count
-localparam longint TRANSFER_B2 = -423784;  // A2 = -2.466747e-05 C per count^2
+localparam longint TRANSFER_A0 = -1500921;  // A0 = -366.4357642 C
+localparam longint TRANSFER_B1 = 953038;  // A1 = 0.454443839 C per count
+localparam longint TRANSFER_B2 = -425207;  // A2 = -2.47503151e-05 C per count^2

@@ -118,9 +118,9 @@ module logic_tb;
   // T = A0 + A1 Y + A2 Y^2 with the real-valued coefficients of the transfer module, which a
   // Python test holds equal to these. The output is checked against this curve and the model,
   // never against the controller's fixed-point steps.
-  localparam real CURVE_A0 = -366.3908086;
-  localparam real CURVE_A1 = 0.454328642;
-  localparam real CURVE_A2 = -2.46674700e-05;
+  localparam real CURVE_A0 = -366.4357642;
+  localparam real CURVE_A1 = 0.454443839;
+  localparam real CURVE_A2 = -2.47503151e-05;
   localparam real PIVOT_C  = -350.0;      // the one-point trim's pivot
   localparam real GAIN_UNIT = 65536.0;    // the gain word scales the code by 1 + g / 2^16
 
