@@ -6,12 +6,12 @@ sweeps, the calibration record and the noise budget, which are too long for tran
 figure here is from the model unless marked as transistors. The transistor figures use the
 extracted core with the other blocks from their schematics.
 
-Every record below was made with the comparator biased by three PTAT and two CTAT units, before
-the third attempt at the drift row made that bias five PTAT units (run record of the calibration,
-section "Calibration drift"). That change moves the comparator's delay but not the crossing, and
-the records have not been remade since. The model bench itself fits the present design at every
-run, and its leakage block no longer takes IBCMP as a copy of I_REF: it compares a core whose
-ramp is held at 0 V with one whose ramp is held at V_PTAT.
+Every record below is of the present design, with the comparator biased by five PTAT units (run
+record of the calibration, section "Calibration drift"), the transfer curve and the trim in the
+controller, and the co-simulation wrapper that holds the bench's valid node (design notes, Trim).
+They were made by ``make model-sweep calibration-record model-noise`` and then ``make -j3
+convert-points trim-points datasheet-data``. The model's leakage block compares a core whose ramp
+is held at 0 V with one whose ramp is held at V_PTAT; it no longer takes IBCMP as a copy of I_REF.
 
 Fitting
 -------
@@ -39,7 +39,9 @@ overrides and driven by ``tb/model_top.sv`` through the convert bench's sequence
 Fitted parameters
 -----------------
 
-From ``signoff sim signoff/ladrem.toml model --corner X``. The model's defaults are the tt column.
+From the fits of ``make model-sweep`` at each corner (runs/model_sweep.log); the calibration
+record and the noise record fitted the same values. The model's defaults in ``rtl/ladrem_model.sv``
+are the tt column of the fit before the comparator's bias changed, and every run overrides them.
 
 .. list-table::
    :header-rows: 1
@@ -49,9 +51,9 @@ From ``signoff sim signoff/ladrem.toml model --corner X``. The model's defaults 
      - slow
      - fast
    * - IREF_0 (nA)
-     - 210.713
+     - 210.714
      - 189.313
-     - 242.119
+     - 242.123
    * - IREF_1 (1/K)
      - 549.07e-6
      - 530.955e-6
@@ -59,11 +61,11 @@ From ``signoff sim signoff/ladrem.toml model --corner X``. The model's defaults 
    * - IREF_2 (1/K²)
      - -709.553e-9
      - -758.998e-9
-     - -611.345e-9
+     - -611.346e-9
    * - IREF_3 (1/K³)
-     - -6.59078e-9
+     - -6.59077e-9
      - -6.8883e-9
-     - -6.08586e-9
+     - -6.08585e-9
    * - IREF_4 (1/K⁴)
      - 30.5545e-12
      - 29.5414e-12
@@ -85,74 +87,74 @@ From ``signoff sim signoff/ladrem.toml model --corner X``. The model's defaults 
      - 898.571e-9
      - 1.09946e-6
    * - VPTAT_3 (1/K³)
-     - -9.12106e-9
+     - -9.12105e-9
      - -9.8078e-9
      - -8.12544e-9
    * - VPTAT_4 (1/K⁴)
      - 41.76e-12
-     - 40.9879e-12
+     - 40.988e-12
      - 39.1117e-12
    * - VPTAT_5 (1/K⁵)
      - 1.05209e-12
      - 1.19711e-12
-     - 887.692e-15
+     - 887.691e-15
    * - HALF_RATIO
      - 0.500001
      - 0.500001
      - 0.500001
    * - DRAG (ns)
-     - 33.60
-     - 36.74
-     - 29.91
+     - 33.82
+     - 36.93
+     - 30.12
    * - C_RAMP (pF)
      - 26.067
-     - 29.305
+     - 29.304
      - 23.011
    * - BEND (1/V)
-     - -41.3e-6
-     - -177.0e-6
-     - 90.6e-6
+     - -10.6e-6
+     - -187.9e-6
+     - 168.3e-6
    * - LEAK_120 (pA)
-     - 37.63
-     - 33.41
-     - 45.45
+     - 41.98
+     - 37.95
+     - 49.69
    * - LEAK_DOUBLE (K)
-     - 14.23
-     - 13.88
-     - 14.80
+     - 20.49
+     - 20.75
+     - 20.14
    * - START_DELAY (ns)
-     - 7.98
-     - 10.07
-     - 6.69
+     - 8.66
+     - 11.62
+     - 7.13
    * - OFFSET (mV)
      - 0.269
      - 0.175
-     - 0.415
+     - 0.418
    * - DELAY_0 (ns)
-     - 118.61
-     - 141.51
-     - 98.02
+     - 117.02
+     - 140.66
+     - 96.01
    * - DELAY_VTH (ns/V)
-     - -5.39
-     - -4.41
-     - -4.45
+     - -5.77
+     - -4.73
+     - -4.78
    * - DELAY_TEMP (ns/K)
-     - 0.0832
-     - 0.0610
-     - 0.0827
+     - -0.0558
+     - -0.1099
+     - -0.0303
    * - OVERDRIVE (mV)
-     - 0.356
-     - 0.416
-     - 0.250
+     - 0.351
+     - 0.414
+     - 0.240
    * - OVERDRIVE_TEMP (1/K)
-     - 4.80e-3
-     - 3.81e-3
-     - 7.07e-3
+     - 3.71e-3
+     - 2.92e-3
+     - 5.67e-3
 
-The worst residuals of the fits are 146 ppm of V_PTAT and 117 ppm of I_REF (slow, both at
-120 C), 9.6 ns on the ramps (slow), 7.9 uV on the drag and 1.9 ns on the comparator's twelve
-delays (slow). The delays at the two taps agree within 1 ns on the nominal ramp except at 120 C,
-where they differ by up to 1.5 ns.
+The worst residuals of the fits are 146 ppm of V_PTAT and 117 ppm of I_REF (slow), 9.7 ns on the
+ramps (slow), 6.5 uV on the drag (fast) and 3.8 ns on the comparator's twelve delays (slow). The
+delays at the two taps on the nominal ramp agree within 1.0 ns at -40 and 27 C and differ by up to
+1.7 ns at 120 C.
 
 Agreement with the transistors
 ------------------------------
@@ -160,58 +162,84 @@ Agreement with the transistors
 The model bench runs the convert bench's circuit with the controller in d_cosim at the corner and
 the model through the same sequence (reset, calibration, start at 180 us). The row
 model_agreement holds the code difference at tt. The analog error is the calibrated error before
-quantisation, from the three pulse widths and the crossing count.
+quantisation, from the three pulse widths and the crossing count. The model bench's figures at
+each corner are in the CI run's report (``signoff run``, bench model); they were not copied here.
+
+The calibration record calibrates and converts at -40, 27 and 120 C, which matches the transistor
+points of ``make convert-points`` (each a convert run calibrated at its own temperature):
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - code_difference_lsb (row at tt, ±2)
-     - 0
-     - +1
-     - 0
-   * - model code / transistor code (counts)
-     - 911 / 911
-     - 930 / 929
-     - 879 / 879
-   * - model offset / transistor offset (counts)
-     - 5.5 / 5.5
-     - 5.5 / 6.5
-     - 5.5 / 5.5
-   * - crossing, model less transistors (counts)
+   * - Point
+     - code, model / transistors (counts)
+     - offset d, model / transistors (counts)
+     - crossing, model less transistors (counts)
+     - analog error, model / transistors (LSB)
+   * - tt, -40 C
+     - 748 / 749
+     - 5.5 / 5.0
+     - -0.11
+     - -0.21 / -0.19
+   * - tt, 27 C
+     - 910 / 911
+     - 6.0 / 5.5
      - -0.07
-     - -0.17
-     - +0.11
-   * - analog error, model / transistors (LSB)
-     - -0.20 / -0.25
-     - -0.24 / -0.22
-     - -0.17 / -0.27
+     - -0.22 / -0.27
+   * - tt, 120 C
+     - 1141 / 1141
+     - 6.0 / 6.0
+     - +0.07
+     - -0.23 / -0.38
+   * - slow, -40 C
+     - 930 / 930
+     - 6.0 / 6.0
+     - -0.14
+     - -0.27 / -0.24
+   * - slow, 27 C
+     - 1135 / 1135
+     - 6.0 / 6.0
+     - -0.09
+     - -0.29 / -0.34
+   * - slow, 120 C
+     - 1426 / 1426
+     - 6.5 / 6.5
+     - +0.04
+     - -0.31 / -0.50
+   * - fast, -40 C
+     - 581 / 580
+     - 4.0 / 5.0
+     - -0.08
+     - -0.16 / -0.17
+   * - fast, 27 C
+     - 704 / 704
+     - 4.5 / 4.5
+     - -0.04
+     - -0.17 / -0.23
+   * - fast, 120 C
+     - 880 / 880
+     - 4.5 / 4.5
+     - +0.09
+     - -0.17 / -0.31
 
-At slow the transistor's V_PTAT/2 pulse ends 0.002 count past a half-count edge, 0.11 count later
-than the model's, so its offset is a count higher and its code a count lower. The analog errors
-agree within 0.11 LSB.
-
-The calibration record below also calibrates and converts at -40, 27 and 120 C, which matches
-the transistor points of ``make convert-points`` (each a convert run calibrated at its own
-temperature). Over those nine points the codes differ by at most one count (tt and slow at -40 C
-+1, fast at -40 and 27 C -1), the crossings by at most 0.17 count and the analog errors by at most
-0.13 LSB (slow, 120 C).
+The codes differ by at most one count, where the offset falls on the other side of a half-count
+edge, the crossings by at most 0.14 count and the analog errors by at most 0.19 LSB (slow,
+120 C). At 120 C the transistors' analog error is 0.14 to 0.19 LSB more negative than the
+model's at every corner: the model's leakage and delay terms do not carry all of the hot end.
 
 Sweeps
 ------
 
 ``make model-sweep`` calibrates at 27 C and converts from -40 to 120 C in 1 C steps. The error is
 the code less the model's own crossing count, the real-valued crossing of V_PTAT (with its drag)
-from SEN falling, times 20 MHz.
+from SEN falling, times 20 MHz. The same run applies the one-point trim at 27 C (gain word from
+the reading at 27 C, as ``ladrem.trim`` computes it) and gives the trimmed error against the
+temperature.
 
 ``make calibration-record`` calibrates at -40, 27 and 120 C and converts over the same sweep. The
 worst error over every calibration and conversion temperature is the model's drift budget. The
 project row calibration_drift adds one count to the analog error of its three-point transistor
-record (-1.09, -1.15 and -0.93 LSB before that count at tt, slow and fast, in the pending list),
-so the analog column compares with it directly.
+record, so the analog column compares with it directly.
 
 .. list-table::
    :header-rows: 1
@@ -221,42 +249,53 @@ so the analog column compares with it directly.
      - slow
      - fast
    * - sweep, worst code error (LSB)
-     - -0.84 at -37 C
-     - -0.63 at -35 C
-     - +0.58 at 118 C
+     - -1.18 at -35 C
+     - -0.35 at -10 C
+     - -0.38 at -33 C
    * - sweep, worst analog error (LSB)
-     - -0.54 at -40 C
-     - -0.60 at -40 C
-     - -0.45 at -40 C
+     - -0.30 at -40 C
+     - -0.32 at -40 C
+     - -0.25 at -40 C
    * - sweep, mean code error (LSB)
-     - -0.27
-     - -0.01
-     - +0.04
+     - -0.83
+     - -0.09
+     - -0.06
+   * - trim at 27 C: gain word, offset word
+     - 69, 0
+     - -13414, 54
+     - 20420, -82
+   * - trimmed error, worst (C)
+     - 0.375 at 113 C
+     - 0.688 at 120 C
+     - -0.375 at 76 C
    * - drift budget, code (LSB)
-     - +1.33 (cal. -40, at 116 C)
-     - -1.13 (cal. 120, at -35 C)
-     - -1.52 (cal. 120, at -37 C)
+     - -1.18 (cal. 27, at -35 C)
+     - -0.85 (cal. 120, at -10 C)
+     - +0.76 (cal. -40, at 100 C)
    * - drift budget, analog (LSB)
-     - -1.00 (cal. 120, at -40 C)
-     - -1.09 (cal. 120, at -40 C)
-     - -0.84 (cal. 120, at -40 C)
+     - -0.41 (cal. 120, at -40 C)
+     - -0.39 (cal. 120, at -40 C)
+     - -0.36 (cal. 120, at -40 C)
    * - offset d at -40 / 27 / 120 C (counts)
-     - 4.5 / 5.5 / 5.5
-     - 5.5 / 6.0 / 6.5
-     - 4.5 / 4.5 / 5.5
+     - 5.5 / 6.0 / 6.0
+     - 6.0 / 6.0 / 6.5
+     - 4.0 / 4.5 / 4.5
 
-The worst analog drift sits at the calibration at 120 C and conversion at -40 C at every corner, as
-in the transistor record, and is within 0.09 LSB of it. With the row's one count of
-quantisation it reads -2.00, -2.09 and -1.84 LSB, so the model agrees that calibration_drift
-misses at tt and slow.
+At tt the model's offset at 27 C is 6.0 counts against the transistors' 5.5, so its codes sit half a
+count or more below the transistors' over the whole sweep, and the worst code error is quantisation on top of that. The
+worst analog drift sits at the calibration at 120 C and conversion at -40 C at every corner, as in
+the transistor record. With the row's one count of quantisation it reads -1.41, -1.39 and -1.36
+LSB, against -1.52, -1.53 and -1.47 LSB from the transistors (calibration_drift row, drift
+bench), so the model agrees that the row is met and is about 0.1 LSB kinder at the hot end, as
+above.
 
 Noise budget
 ------------
 
 ``make model-noise`` repeats reset, calibration and one conversion 500 times at the corner's
 temperature, with a crossing noise drawn for each conversion (fixed seed 1). Its sigma is a third
-of the noise bench's three-sigma of d (3.87, 4.03 and 3.47 LSB at tt, slow and fast, run record
-"Calibration noise", attempt 2) over sqrt(5), so that d = 2 N_half - N_full spreads as that
+of the noise bench's one-pair three sigma of d (3.84, 4.04 and 3.40 LSB at tt, slow and fast, run
+record "Calibration noise", attempt 3) over sqrt(5), so that d = 2 N_half - N_full spreads as that
 estimate says when the conversions are independent. Noise that is common to the two calibration
 conversions is therefore not represented.
 
@@ -268,34 +307,37 @@ conversions is therefore not represented.
      - slow
      - fast
    * - crossing noise sigma (LSB)
-     - 0.577
-     - 0.601
-     - 0.517
+     - 0.572
+     - 0.602
+     - 0.507
    * - three sigma of d (LSB)
-     - 3.99
-     - 4.15
-     - 3.67
+     - 3.93
+     - 4.13
+     - 3.52
    * - three sigma of the calibrated code (LSB)
-     - 4.32
-     - 4.47
-     - 3.98
+     - 4.24
+     - 4.45
+     - 3.80
    * - mean code error (LSB)
-     - -0.29
-     - -0.28
-     - -0.26
+     - -0.32
+     - -0.34
+     - -0.23
    * - worst code error of 500 (LSB)
-     - -4.08
-     - -4.89
-     - -3.82
+     - -4.10
+     - -4.92
+     - -4.35
 
-The spread of d reproduces the estimate within sampling, and the code spreads by about
-sqrt(6/5) times as much, since each code carries its own conversion's noise beside that of d.
+The spread of d reproduces the estimate within sampling (2% to 4% above it), and the code spreads
+by about sqrt(6/5) times as much, since each code carries its own conversion's noise beside that
+of d.
 
 Files
 -----
 
-Every CSV file names its origin in its first line and has the columns corner, calibrated_at_c,
-temperature_c, code_counts, offset_counts, crossing_counts, error_lsb and analog_error_lsb.
+Every CSV file names its origin in its first line. The records of the model and the transistor
+points have the columns corner, calibrated_at_c, temperature_c, code_counts, offset_counts,
+crossing_counts, error_lsb, analog_error_lsb, gain_word, offset_word and reading_c (the
+controller's temperature output in C with those words).
 
 .. list-table::
    :header-rows: 1
@@ -303,14 +345,20 @@ temperature_c, code_counts, offset_counts, crossing_counts, error_lsb and analog
    * - File
      - Contents
    * - ``model_sweep_{tt,slow,fast}.csv``
-     - model, calibrated at 27 C, -40 to 120 C
+     - model, calibrated at 27 C and trimmed there, -40 to 120 C
    * - ``calibration_record_{tt,slow,fast}.csv``
      - model, calibrated at -40, 27 and 120 C, each over -40 to 120 C
    * - ``model_noise_{tt,slow,fast}.csv``
      - model, 500 calibrations and conversions at the corner's temperature with crossing noise
    * - ``convert_points.csv``
-     - transistors, the convert bench at -40, 27 and 120 C at each corner
-   * - ``model_sweep.log``, ``calibration_record.log``, ``model_noise.log``, ``convert_points.log``
+     - transistors, the convert bench at -40, 27 and 120 C at each corner, untrimmed
+   * - ``trim_points.csv``
+     - transistors, the trim_points bench at each corner: the words from a conversion at 27 C and
+       the trimmed errors at -40 and 120 C
+   * - ``trim_mismatch_errors.csv``, ``mismatch_readings.csv``
+     - the 30 fixed-seed samples of the trim_mismatch and mismatch benches at tt
+   * - ``model_sweep.log``, ``calibration_record.log``, ``model_noise.log``, ``convert_points.log``,
+       ``trim_points.log``
      - signoff's output and every figure of each corner
 
 Commands
@@ -318,17 +366,22 @@ Commands
 
 .. code-block:: sh
 
-   signoff sim signoff/ladrem.toml model --corner tt --out build/signoff/model-model -j 1
-   signoff sim signoff/ladrem.toml model --corner slow --out build/signoff/model-model-slow -j 1
-   signoff sim signoff/ladrem.toml model --corner fast --out build/signoff/model-model-fast -j 1
-   make model-sweep calibration-record model-noise convert-points
+   make model-sweep calibration-record model-noise
+   make -j3 convert-points trim-points datasheet-data
+   make datasheet-plots
 
-The first run of ``convert-points`` stopped in ``ladrem.points``, which looked for the run folder
-``tt_temp_-40`` where signoff writes ``tt_temp_-40.0``. After the fix, ``python3 -m ladrem.points``
-wrote ``convert_points.csv`` from that run's folders. The record logs of that run held signoff's
-summary lines only, and each corner's figures were appended from its command log by the loop that
-the targets now run themselves.
+The three model targets took 18 minutes together, two corners at a time. The second line took
+about 11 minutes. Its trim_mismatch run misses its rows, as the pending list says, and the first
+try of this line stopped there before writing ``trim_mismatch_errors.csv``; the target now goes on
+past the row's status and writes the record from the samples' figures.
 
-The model bench takes 6 minutes of one CPU at tt (DC sweep 45 s, trip 49 s, the six calibration
-pairs 3 minutes, the transistor conversion 37 s). Each record target fits again at every corner,
-and the four targets took 30 minutes with two corners at a time.
+Earlier runs met two faults in the targets. The first run of ``convert-points`` stopped in
+``ladrem.points``, which looked for the run folder ``tt_temp_-40`` where signoff writes
+``tt_temp_-40.0``. The record logs of that run held signoff's summary lines only, and each
+corner's figures are now appended from its command log by the targets themselves. In the first
+remake on the present design, the convert bench at fast, -40 and 120 C found no valid strobe
+(design notes, Trim); the co-simulation wrapper now holds the bench's valid node, and all nine
+points ran.
+
+The model bench takes about 6 minutes of one CPU at a corner (DC sweep, trip, the six calibration
+pairs, the transistor conversion), and each record target fits again at every corner.
