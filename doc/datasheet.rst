@@ -323,19 +323,282 @@ Transfer
 
 The controller's temperature output follows the typical curve
 
-    T = A0 + A1·Y + A2·Y², A0 = −366.3908 C, A1 = 0.4543286 C per count, A2 = −2.466747e−5 C per count²
+    T = A0 + A1·Y + A2·Y², A0 = −366.4358 C, A1 = 0.4544438 C per count, A2 = −2.475032e−5 C per count²
 
 at Y, the calibrated code in counts scaled by 1 + g/2^16, plus the offset word. The curve is fitted
 to the typical model's crossing counts from −40 to 120 C (model sweep at tt, calibrated at 27 C) and
-holds them within 0.26 C. ``make convert`` prints the output as temperature_c. With both words 0 the
+holds them within 0.25 C. ``make convert`` prints the output as temperature_c. With both words 0 the
 output holds for a typical part only. The counts per degree follow the product of the ramp capacitor
 and the resistors, and the straight line that this curve replaced read 118 C at 27 C on the slow
-corner and −57 C on the fast one (model sweeps, slow and fast). The one-point trim at a known
-temperature sets the gain word about a pivot at −350 C, and the two-point trim sets both words.
-``python3 -m ladrem.trim`` computes the words from untrimmed readings.
+corner and −57 C on the fast one (model sweeps, slow and fast, before the comparator's bias became
+five PTAT units). The trim below puts every part on the curve.
 
 .. image:: transfer.png
    :width: 60%
+
+Trim
+----
+
+Procedure
+~~~~~~~~~
+
+The one-point trim takes one reading with both words 0 at a known temperature T_k between −40
+and 120 C. The error found there is applied in proportion to the distance from a pivot at
+−350 C: the gain word is the scale of the code that makes the part read T_k, with the pivot
+reading as it did before, and the offset word brings the pivot back to −350 C after that scale.
+Process moves the transfer about a point near −350 C (model sweeps at slow and fast), so one
+reading fixes the gain over the whole range, while an offset alone would leave over 20 C at the
+ends of the range. The pivot lies below the curve's own zero of code (−366 C would leave 1.4 C of
+process at 120 C) and was chosen on the model sweeps of the three corners (run record "Trim",
+attempt 1).
+
+The two-point trim takes readings at two known temperatures at least 20 C apart (0 and 100 C on a
+test floor) and sets both words so that the curve passes through both.
+
+The words are computed from the untrimmed readings in sixteenths of a degree, as a test floor
+would:
+
+.. code-block:: sh
+
+   make trim TRIM_AT=27                           # one point: untrimmed conversion at 27 C, then the words
+   make trim TRIM_AT="0 100"                      # two points
+   python3 -m ladrem.trim one-point 27 READING    # the same arithmetic from a reading in sixteenths
+   python3 -m ladrem.trim two-point 0 READING 100 READING
+
+``make trim`` runs the convert bench (extracted core, controller in the loop) at TRIM_CORNER
+(default tt) and the temperatures of TRIM_AT. The model bench and the trim_points bench apply the
+same arithmetic, and the logic bench checks the controller's output against it at the words'
+ends. The words are taken when a start is accepted, so a word written during a conversion acts
+from the next one.
+
+Budget
+~~~~~~
+
+The budget was written before the circuit changed (run record "Trim budget"), from the model
+sweeps, the transistor points and the noise bench, for a one-point trim at 27 C, worst of −40 and
+120 C:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 12 12
+
+   * - Term
+     - tt
+     - slow
+     - fast
+   * - Process residue, typical curve as transfer
+     - 0.18
+     - 0.70
+     - 0.38
+   * - Mismatch, three sigma (taken at tt)
+     - 2.34
+     - 2.34
+     - 2.34
+   * - Calibration residue, change from 27 C
+     - 0.03
+     - 0.04
+     - 0.03
+   * - Offset noise frozen into d, default mode, three sigma
+     - 2.5
+     - 2.1
+     - 2.9
+   * - Reading noise, trim reading and reading, three sigma
+     - 1.1
+     - 0.9
+     - 1.5
+   * - Quantisation, default mode
+     - 0.9
+     - 0.7
+     - 1.2
+   * - Output and word steps
+     - 0.04
+     - 0.04
+     - 0.04
+
+All figures are in C. In the default mode the noise and quantisation terms alone exceed 1.5 C,
+so a trim should be taken, and the part read, in the averaged mode (k = 10, m = 4), where these
+terms fall to about 0.4 C together.
+
+Error after trim
+~~~~~~~~~~~~~~~~
+
+Trimmed at 27 C, the error against the temperature:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 10 12 12 12
+
+   * - Figure (run)
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Worst over −40 to 120 C in 1 C steps (model sweep, model fitted at the corner)
+     - 1.5
+     - 0.375
+     - 0.688
+     - −0.375
+   * - At −40 / 120 C, transistor conversions with the controller (trim_points, extracted core)
+     - 1.5
+     - 0.06 / −0.13
+     - −0.50 / 0.50
+     - −0.19 / 0.00
+   * - Mismatch after trim, three sigma at −40 / 120 C (trim_mismatch, 30 samples)
+     - 1.5
+     - 2.05 / 2.34
+     -
+     -
+
+All figures are in C. The model figures are from ``make model-sweep`` on the present design, and
+the transistor points from ``make trim-points``, which wrote the same gain words as the model:
+69, −13414 and 20420 at tt, slow and fast (offset words 0, 54 and −82). These are noiseless
+transients; the noise terms of the budget come on top. The mismatch rows miss:
+the spread of the samples is an offset of the crossing, which a gain trim turns into a slope
+about the pivot. A core with standard-threshold mirrors at four times the current met them at 1.31
+and 1.41 C but doubled the active current and failed the convert bench at slow, so it was not
+taken (run record "Trim", attempt 3).
+
+.. image:: trimmed_error.png
+   :width: 80%
+
+Averaging
+---------
+
+MODE sets k, the number 2^k of calibration pairs averaged into d (0 to 10), and m, the number 2^m
+of readings averaged into one code (0 to 4). The reset default k = m = 0 is the specification's
+single pair and single reading, every locked row is taken in it, and the part ships in it.
+Each pair is accepted or rejected on its own, by the same tests as the single pair (either
+conversion saturated, the latch did not set, d outside −64 to +192 counts), before it enters the
+sum; a rejected pair sets cal_error and another runs in its place. The temperature output is
+computed from the whole sums, so it keeps k extra fractional bits of d and m of the code; the code
+and offset outputs keep their one fractional bit.
+
+A pair lasts T_pair and a reading T_read (two or one SETTLE times, ramps and comparator delays,
+run record "Calibration noise", section "Timing"). Ready comes one pair after reset. A calibrate
+request with k written then adds 2^k pairs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 12 12
+
+   * - Time (noise bench timing)
+     - tt
+     - slow
+     - fast
+   * - T_pair (us)
+     - 108.99
+     - 110.50
+     - 106.57
+   * - T_read (us)
+     - 65.87
+     - 66.86
+     - 64.27
+   * - ready, k = 0, after reset and one calibrate (ms)
+     - 0.218
+     - 0.221
+     - 0.213
+   * - ready, k = 4 (ms)
+     - 1.853
+     - 1.878
+     - 1.812
+   * - ready, k = 8 (ms)
+     - 28.01
+     - 28.40
+     - 27.39
+   * - ready, k = 10 (ms)
+     - 111.7
+     - 113.3
+     - 109.2
+
+In general the ready time after reset and one calibrate request is (1 + 2^k)·T_pair, and a code
+with m comes 2^m·T_read after start. The reset synchroniser and the first CLR are not counted.
+
+Noise, three sigma of d and rms of one reading (noise bench, an estimate from .noise, extracted
+core, integrated from 1/(2^k·T_pair) with the pairs' real timing):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 10 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - d, one pair, three sigma (LSB)
+     - 0.25
+     - 3.84
+     - 4.04
+     - 3.40
+   * - d, 2^8 pairs, three sigma (LSB)
+     -
+     - 0.239
+     - 0.251
+     - 0.214
+   * - d, 2^10 pairs, three sigma (LSB)
+     - 0.25
+     - 0.120
+     - 0.126
+     - 0.107
+   * - one reading, rms (C)
+     - printed
+     - 0.257
+     - 0.222
+     - 0.296
+   * - step that 2^4 averaged readings resolve (C)
+     - printed
+     - 0.064
+     - 0.054
+     - 0.073
+
+The one-pair row misses, as its limit needs about 240 pairs. The averaged mode meets it with 2^9
+pairs or more at every corner. Averaging 2^m readings divides the reading's noise by nearly
+2^(m/2), and with 16 readings the step is close to the output's sixteenth of a degree.
+
+Alert
+-----
+
+The alert is the trimmed reading against ALERT_THRESHOLD with ALERT_HYSTERESIS, as a processor's
+thermal interrupt is driven:
+
+* rst_n clears alert to 0, ALERT_THRESHOLD to 32767 (2048 C, above every reading) and
+  ALERT_HYSTERESIS to 32 (2 C).
+* At each valid, a reading at or above the threshold, or an overrange reading (which fails hot),
+  sets alert. A reading below the threshold less the hysteresis clears it. A reading between the
+  two leaves it as it was.
+* alert changes only on the clock edge that raises valid, 75 clock cycles (3.75 us) after EN
+  falls on the last conversion of the reading. It holds through calibrations, calibrate requests,
+  trim and alert writes, and conversions that have not ended.
+* The threshold, hysteresis and trim words are taken when a start is accepted, so a write acts on
+  the reading of the next start; a write during a reading never changes alert by itself.
+* With m above 0, alert follows the mean of the 2^m readings, and one saturated reading among them
+  sets it.
+
+The logic bench checks the alert at the threshold, one sixteenth below it, at the release level
+and one sixteenth below that, with an overrange reading, and across reset.
+
+Integration in an SoC
+---------------------
+
+* Clock: clk at 20 MHz, 50% duty cycle. Both edges count, so the duty cycle enters the code as a
+  half-count. The flow times the controller at 20 MHz at slow and fast with a 5% derate.
+* Reset: rst_n is asserted asynchronously and released through a two-flop synchroniser, so it may
+  come from the SoC's reset tree without timing. After release the controller clears the latch and
+  calibrates with one pair.
+* Configuration: cfg_write with cfg_address and cfg_data is taken on a rising edge of clk from the
+  third rising edge after rst_n rises. start and calibrate are one-cycle pulses synchronous to clk
+  and are ignored while busy (start also before ready).
+* EN crosses into the clock domain through two flops on each edge inside the controller; no
+  synchroniser is needed outside.
+* Tie-offs: cfg_write = 0 keeps every reset word (the default mode, no trim, the alert never set
+  by an in-range reading); calibrate = 0 if the default calibration after reset is enough; alert,
+  offset and cal_error may be left open.
+* Levels: SEN, HALF and CLR drive the macro's inputs on VDDA. The benches drive them from
+  sky130_fd_sc_hd__buf_2 cells on VDDA. A controller on another supply needs level shifters
+  between it and the macro, which have not been simulated here.
+* Trim on a test floor: take the untrimmed reading at a known temperature in the averaged mode,
+  compute the words (``python3 -m ladrem.trim``), and store them in the SoC's fuses or
+  non-volatile memory; software writes TRIM_GAIN and TRIM_OFFSET after each reset.
 
 Curves
 ------
@@ -343,9 +606,8 @@ Curves
 The first curve is the calibrated error of the model over −40 to 120 C in 1 C steps at each corner,
 with the calibration taken at 27 C, against the model's own real-valued crossing count. The points
 are transistor conversions (convert bench, extracted core), each calibrated at its own
-temperature. The saw tooth is the code's half-count quantisation. Both records were made before
-the comparator's bias became five PTAT units, which moves the delay but not the crossing, and
-have not been rerun since.
+temperature. The saw tooth is the code's half-count quantisation. Both records are of the present
+design (``make model-sweep convert-points``).
 
 .. image:: error_vs_temperature.png
    :width: 80%
@@ -367,10 +629,15 @@ Limitations
 * An offset taken at one end of the range and used at the other adds up to 0.33 count of drift
   (drift bench, extracted core), within the project's own ±2 LSB with the quantisation.
 * The noise stored in d is estimated at 3.8 LSB three sigma at tt (noise bench, an estimate from
-  .noise, extracted core), against the project's 0.25 LSB. It is set by the comparator's white noise
-  over its delay and the tap's thermal noise, and only averaging many calibration pairs would
-  reduce it.
+  .noise, extracted core), against the project's 0.25 LSB, in the default mode of one calibration
+  pair that the part ships in. It is set by the comparator's white noise over its delay and the
+  tap's thermal noise. The averaged mode with 2^9 pairs or more meets the 0.25 LSB.
 * The resolution is 0.56 C/LSB at ss with resistors and capacitors low, and 0.53 C/LSB at ff, 1.62 V
-  and 120 C with the same passives (crossings run, runs/crossings.rst), because the width's slope
+  and 120 C with the same passives (run record "Crossings"), because the width's slope
   goes as the RC product.
-* There is no trim. A one-point offset trim register is later work.
+* The one-point trim leaves the core's mismatch at 2.05 C three sigma at −40 C and 2.34 C at 120 C
+  (trim_mismatch bench, tt, 30 samples, extracted core), against the project's 1.5 C. The spread is
+  an offset of the crossing, which a gain trim turns into a slope about the pivot. The two-point
+  trim's effect on that spread has not been measured.
+* In the default mode one reading's noise and quantisation and the offset's noise add up to more
+  than 1.5 C over a trim, so trims should be taken and parts read in the averaged mode.
