@@ -443,6 +443,11 @@ Trimmed at 27 C, the error against the temperature:
      - 0.06 / −0.13
      - −0.50 / 0.50
      - −0.19 / 0.00
+   * - Two-point trim at 0 and 100 C, worst over −40 to 120 C (model bench)
+     - printed
+     - −0.25
+     - 0.44
+     - −0.25
    * - Mismatch after trim, three sigma at −40 / 120 C (trim_mismatch, 30 samples)
      - 1.5
      - 2.05 / 2.34
@@ -511,7 +516,7 @@ request with k written then adds 2^k pairs:
      - 109.2
 
 In general the ready time after reset and one calibrate request is (1 + 2^k)·T_pair, and a code
-with m comes 2^m·T_read after start. The reset synchroniser and the first CLR are not counted.
+with m comes about 2^m·T_read after start, with 3.75 us more for the arithmetic. The reset synchroniser and the first CLR are not counted.
 
 Noise, three sigma of d and rms of one reading (noise bench, an estimate from .noise, extracted
 core, integrated from 1/(2^k·T_pair) with the pairs' real timing):
@@ -561,7 +566,7 @@ Alert
 The alert is the trimmed reading against ALERT_THRESHOLD with ALERT_HYSTERESIS, as a processor's
 thermal interrupt is driven:
 
-* rst_n clears alert to 0, ALERT_THRESHOLD to 32767 (2048 C, above every reading) and
+* rst_n clears alert to 0, ALERT_THRESHOLD to 32767 (2047.9 C, above every reading) and
   ALERT_HYSTERESIS to 32 (2 C).
 * At each valid, a reading at or above the threshold, or an overrange reading (which fails hot),
   sets alert. A reading below the threshold less the hysteresis clears it. A reading between the

@@ -477,5 +477,6 @@ Not done
 ~~~~~~~~
 
 The timing is the controller's intended sequence and has not been checked against its RTL. The
-averaged figures were not checked in the time domain, and the whole configuration was not run
-through ``signoff run``.
+averaged figures were not checked in the time domain. The whole configuration has since run
+through ``signoff run`` in CI on a clean clone, which gave the same calibration_noise_averaged
+figures, 0.120, 0.126 and 0.107 LSB at tt, slow and fast.

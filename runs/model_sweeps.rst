@@ -162,8 +162,35 @@ Agreement with the transistors
 The model bench runs the convert bench's circuit with the controller in d_cosim at the corner and
 the model through the same sequence (reset, calibration, start at 180 us). The row
 model_agreement holds the code difference at tt. The analog error is the calibrated error before
-quantisation, from the three pulse widths and the crossing count. The model bench's figures at
-each corner are in the CI run's report (``signoff run``, bench model); they were not copied here.
+quantisation, from the three pulse widths and the crossing count. From ``signoff run`` in CI on a
+clean clone, at each corner's own temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (27 C)
+     - slow (-40 C)
+     - fast (120 C)
+   * - code_difference_lsb (row at tt, ±2)
+     - -1
+     - 0
+     - 0
+   * - model code / transistor code (counts)
+     - 910 / 911
+     - 930 / 930
+     - 880 / 880
+   * - model offset / transistor offset (counts)
+     - 6.0 / 5.5
+     - 6.0 / 6.0
+     - 4.5 / 4.5
+   * - analog error, model / transistors (LSB)
+     - -0.22 / -0.27
+     - -0.27 / -0.24
+     - -0.17 / -0.31
+
+At tt the model's V_PTAT/2 pulse ends past a half-count edge that the transistors' does not reach,
+so its offset is half a count higher and its code a count lower.
 
 The calibration record calibrates and converts at -40, 27 and 120 C, which matches the transistor
 points of ``make convert-points`` (each a convert run calibrated at its own temperature):

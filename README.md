@@ -30,43 +30,55 @@ wire loads. Each figure is the worst over the corners that its row names (tt: 1.
 1.62 V, −40 C, passives high; fast: ff, 1.98 V, 120 C, passives low), from `signoff run` on the
 configurations in `signoff/`.
 
-| Row | Limit | Figure | Run (bench, corner, netlist) | Status |
-|---|---|---|---|---|
-| conversion_typical | ±2 LSB | −1.27 LSB | convert, tt, extracted core | met |
-| calibration | ±2 LSB | −1.31 LSB (tt −1.27, slow −1.24) | convert, fast, extracted core | met |
-| raw_error | printed | 5.94 LSB | convert, slow, extracted core | stretch |
-| nonlinearity | 1.5 C | 0.73 C | linearity, slow, extracted core | met |
-| vptat_ceiling | 0.5 V | 0.485 V | linearity, fast, extracted core | met |
-| resolution | 0.5 C | 0.407 C | resolution, tt, extracted core | met |
-| supply_sensitivity | 2 C/V | 0.065 C/V | supply, fast at 27 C, extracted core | met |
-| mismatch | 4 C sigma | 2.20 C | mismatch, tt, 30 samples, extracted core | met |
-| active_current | 8 uA | 3.57 uA | convert, tt, extracted core | met |
-| idle_current | 300 nA | 5.5 nA | convert, fast, extracted core | met |
-| switch_leakage | 0.1 % | 0.020 % | ramp, fast, extracted core | met |
-| ptat_startup | 20 us | 18.0 us | startup, slow at −40 C, extracted core | met |
-| ctat_stability | 60 deg | 81.2 deg | ctat_loop, fast, extracted core | met |
-| nonlinearity_stretch | 0.5 C | 0.73 C | linearity, slow, extracted core | stretch, missed |
-| energy | 200 pJ | 422 pJ | convert, tt, extracted core | stretch, missed |
-| calibration_drift (project) | ±2 LSB | −1.53 LSB (tt −1.52, fast −1.47) | drift, slow, extracted core | met |
-| calibration_noise (project) | 0.25 LSB | 4.04 LSB | noise, slow, extracted core (estimate) | missed, out of reach after three attempts, pending |
-| model_agreement | ±2 LSB | −1 LSB | model, tt, model against extracted core | met |
-| logic_bench | 0 failures | 0 of 1145 checks | logic, Verilator around the model | met |
-| reset_test | 0 unknown bits | 0 | reset, Icarus | met |
-| route_violations | 0 | 0 | flow, stock OpenROAD flow on sky130hd | met |
-| setup_slack_slow | ≥ 0 ns | 1.80 ns | flow, ss −40 C Liberty, 5% derate | met |
-| hold_slack_slow | ≥ 0 ns | 0.39 ns | flow, ss −40 C Liberty, 5% derate | met |
-| setup_slack_fast | ≥ 0 ns | 2.30 ns | flow, ff −40 C 1.95 V Liberty, 5% derate | met |
-| hold_slack_fast | ≥ 0 ns | 0.13 ns | flow, ff −40 C 1.95 V Liberty, 5% derate | met |
-| vptat_ceiling (core configuration) | 0.5 V | 0.485 V | core_vptat, fast, extracted core | met |
+The Netlist column says what each figure's netlist holds. "Core extracted" means the Magic
+extraction of the drawn core with the other cells from their schematics. signoff labels such a
+figure "schematic" in its values and notes while any cell of its bench is simulated from its
+schematic; the table and that label describe the same netlist. It labels the logic, reset and flow
+figures "configured", and the switch_leakage figure too, although the ramp bench's only cell is
+the core extracted by Magic (its run folder's cells.spice, CI run).
 
-The drawn core has zero DRC errors in Magic and KLayout and matches its schematic in LVS
-(`signoff/ladrem_core.toml`). The model, logic, reset and flow figures come from logic simulation
-and the stock flow, with no analog netlist. `signoff/pending` lists every figure that misses, and CI
-prints that list. The attempts behind the open rows are recorded in `runs/`, and the datasheet is
-`doc/datasheet.rst`. Four planted faults (a leaky reset switch, a mid-tap one unit off, a mirror
-unit in the wrong group in the layout, and a count that misses an edge) are each caught by their
-rows. A fifth, a gain word whose sign is inverted, fails the logic bench on a scratch copy
-("Logic bench and reset test", Controller) and has not been through CI yet.
+| Row | Limit | Figure | Run (bench, corner) | Netlist | Status |
+|---|---|---|---|---|---|
+| conversion_typical | ±2 LSB | −1.27 LSB | convert, tt | core extracted | met |
+| calibration | ±2 LSB | −1.31 LSB (tt −1.27, slow −1.24) | convert, fast | core extracted | met |
+| raw_error | printed | 5.94 LSB | convert, slow | core extracted | stretch |
+| nonlinearity | 1.5 C | 0.73 C | linearity, slow | core extracted | met |
+| vptat_ceiling | 0.5 V | 0.485 V | linearity, fast | core extracted | met |
+| resolution | 0.5 C | 0.407 C | resolution, tt | core extracted | met |
+| supply_sensitivity | 2 C/V | 0.065 C/V | supply, fast at 27 C | core extracted | met |
+| mismatch | 4 C sigma | 2.20 C | mismatch, tt, 30 samples | core extracted | met |
+| active_current | 8 uA | 3.57 uA | convert, tt | core extracted | met |
+| idle_current | 300 nA | 5.5 nA | convert, fast | core extracted | met |
+| switch_leakage | 0.1 % | 0.020 % | ramp, fast | core extracted alone | met |
+| ptat_startup | 20 us | 18.0 us | startup, slow at −40 C | core extracted | met |
+| ctat_stability | 60 deg | 81.2 deg | ctat_loop, fast | core extracted | met |
+| nonlinearity_stretch | 0.5 C | 0.73 C | linearity, slow | core extracted | stretch, missed |
+| energy | 200 pJ | 422 pJ | convert, tt | core extracted | stretch, missed |
+| calibration_drift (project) | ±2 LSB | −1.53 LSB (tt −1.52, fast −1.47) | drift, slow | core extracted | met |
+| calibration_noise (project) | 0.25 LSB | 4.04 LSB | noise, slow (estimate from .noise) | core extracted | missed, out of reach after three attempts, pending |
+| calibration_noise_averaged (project) | 0.25 LSB | 0.126 LSB (tt 0.120, fast 0.107) | noise, slow, 2^10 pairs (estimate from .noise) | core extracted | met |
+| trim_error (project) | 1.5 C | 0.69 C (tt 0.375, fast −0.375) | model, slow, one-point trim at 27 C | model fitted to the core extracted | met |
+| trim_points (project) | 1.5 C | −0.50 C (tt −0.125, fast −0.19) | trim_points, slow, read at −40 and 120 C | core extracted, controller in d_cosim | met |
+| trim_mismatch (project) | 1.5 C | 2.34 C three sigma about a mean of 0.08 C (signoff prints the band's edge, 2.42 C) | trim_mismatch, tt, 30 samples, 120 C | core extracted | missed after three attempts, pending |
+| trim_mismatch_cold (project) | 1.5 C | 2.05 C three sigma about a mean of −0.08 C (band −2.12 to 1.97 C; signoff prints 1.97 C) | trim_mismatch, tt, 30 samples, −40 C | core extracted | missed after three attempts, pending |
+| trim_two_point (project) | printed | 0.44 C (tt −0.25, fast −0.25) | model, slow, trim at 0 and 100 C | model fitted to the core extracted | printed |
+| model_agreement | ±2 LSB | −1 LSB | model, tt, model against transistors | core extracted | met |
+| logic_bench | 0 failures | 0 of 22,806 checks | logic, Verilator around the model | RTL and model | met |
+| reset_test | 0 unknown bits | 0 | reset, Icarus | RTL | met |
+| route_violations | 0 | 0 | flow, stock OpenROAD flow on sky130hd | routed controller | met |
+| setup_slack_slow | ≥ 0 ns | 1.80 ns | flow, ss −40 C Liberty, 5% derate | routed controller | met |
+| hold_slack_slow | ≥ 0 ns | 0.46 ns | flow, ss −40 C Liberty, 5% derate | routed controller | met |
+| setup_slack_fast | ≥ 0 ns | 2.30 ns | flow, ff −40 C 1.95 V Liberty, 5% derate | routed controller | met |
+| hold_slack_fast | ≥ 0 ns | 0.13 ns | flow, ff −40 C 1.95 V Liberty, 5% derate | routed controller | met |
+| vptat_ceiling (core configuration) | 0.5 V | 0.485 V | core_vptat, fast | core extracted alone | met |
+
+The controller routes as 3,939 cells and 38,710 um² of cells on sky130hd (flow bench). The drawn core has zero DRC errors in Magic and KLayout and matches its schematic in LVS
+(`signoff/ladrem_core.toml`). The logic, reset and flow figures come from logic simulation and the
+stock flow, with no analog netlist. `signoff/pending` lists every figure that misses, and CI prints
+that list. The attempts behind the open rows are recorded in `runs/`, and the datasheet is
+`doc/datasheet.rst`. Five planted faults (a leaky reset switch, a mid-tap one unit off, a mirror
+unit in the wrong group in the layout, a count that misses an edge, and a gain word whose sign is
+inverted in the trim arithmetic) are each caught by their rows.
 
 ## Sign-off
 
@@ -86,11 +98,12 @@ core's layout and the controller's co-simulation library from source first.
 | `make test` | what CI runs: the measurement tests, the controller's testbench, then `signoff run` on the drawn core's configuration and on the whole sensor's, and the pending list |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at slow and fast |
 | `make logic-test`, `make reset-test` | the Verilator logic bench around the model, and the Icarus reset test |
-| `make model-sweep calibration-record model-noise convert-points` | outside CI: the model's records at each corner and the transistor points beside them, in `runs/` |
-| `make datasheet-data datasheet-plots` | outside CI: the mismatch record and the datasheet's curves |
+| `make trim TRIM_AT=27` | the trim words from an untrimmed conversion at 27 C (two temperatures in TRIM_AT give the two-point trim) |
+| `make model-sweep calibration-record model-noise convert-points trim-points` | outside CI: the model's records at each corner and the transistor points beside them, untrimmed and trimmed, in `runs/` |
+| `make datasheet-data datasheet-plots` | outside CI: the mismatch and trimmed mismatch records and the datasheet's curves |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, recorded in `runs/crossings.rst` |
 
-CI calls `.ci/run`, which installs the Python packages of `requirements.txt` and calls `make test`.
+CI calls `.ci/run`, which installs the system packages that it needs and the Python packages of `requirements.txt`, and calls `make test`. On a clean clone with an empty HOME it took 16 minutes on the design machine's 8 cores, and ended SIGNOFF OPEN with only the rows of the pending list open.
 The design machine provides ngspice with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout,
 Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`.
 
