@@ -761,42 +761,40 @@ module logic_tb;
     return int'(value);
   endfunction
 
-  task automatic one_point_words(int reading16, real known_c, output int gain, output int trim);
-    real code, pivot, low, high, middle, scale;
-    code  = code_of(reading16 / 16.0);
-    pivot = code_of(PIVOT_C);
-    low   = 0.5;
-    high  = 1.5;
+  // The scale between 0.5 and 1.5 at which curve(x1 * scale) - curve(x2 * scale) equals span.
+  function automatic real scale_for(real x1, real x2, real span);
+    real low, high, middle;
+    low  = 0.5;
+    high = 1.5;
     repeat (80) begin
       middle = (low + high) / 2.0;
-      if ((curve(code * middle) - curve(pivot * middle) + PIVOT_C - known_c)
-          * (curve(code * low) - curve(pivot * low) + PIVOT_C - known_c) > 0.0)
+      if ((curve(x1 * middle) - curve(x2 * middle) - span) * (curve(x1 * low) - curve(x2 * low) - span) > 0.0)
         low = middle;
       else
         high = middle;
     end
-    scale = (low + high) / 2.0;
+    return (low + high) / 2.0;
+  endfunction
+
+  // One point: the error found at known_c is applied in proportion to the distance from the
+  // pivot, which reads as it did before the trim.
+  task automatic one_point_words(int reading16, real known_c, output int gain, output int trim);
+    real code, pivot, scale;
+    code  = code_of(reading16 / 16.0);
+    pivot = code_of(PIVOT_C);
+    scale = scale_for(code, pivot, known_c - PIVOT_C);
     gain  = word_of((scale - 1.0) * GAIN_UNIT);
     trim  = word_of(16.0 * (PIVOT_C - curve(pivot * scale)));
   endtask
 
+  // Two points: the curve passes through both.
   task automatic two_point_words(real low_c, int low16, real high_c, int high16, output int gain, output int trim);
-    real low_code, high_code, low, high, middle, scale;
+    real low_code, high_code, scale;
     low_code  = code_of(low16 / 16.0);
     high_code = code_of(high16 / 16.0);
-    low       = 0.5;
-    high      = 1.5;
-    repeat (80) begin
-      middle = (low + high) / 2.0;
-      if ((curve(high_code * middle) - curve(low_code * middle) - (high_c - low_c))
-          * (curve(high_code * low) - curve(low_code * low) - (high_c - low_c)) > 0.0)
-        low = middle;
-      else
-        high = middle;
-    end
-    scale = (low + high) / 2.0;
-    gain  = word_of((scale - 1.0) * GAIN_UNIT);
-    trim  = word_of(16.0 * (low_c - curve(low_code * scale)));
+    scale     = scale_for(high_code, low_code, high_c - low_c);
+    gain      = word_of((scale - 1.0) * GAIN_UNIT);
+    trim      = word_of(16.0 * (low_c - curve(low_code * scale)));
   endtask
 
   // TEST SEQUENCE
