@@ -367,8 +367,8 @@ would:
 
 ``make trim`` runs the convert bench (extracted core, controller in the loop) at TRIM_CORNER
 (default tt) and the temperatures of TRIM_AT. The model bench and the trim_points bench apply the
-same arithmetic, and the logic bench checks the controller's output against it at the words'
-ends. The words are taken when a start is accepted, so a word written during a conversion acts
+same arithmetic. The logic bench checks the controller's trimmed output against the model's
+real-valued temperature after both procedures and with the words at their ends. The words are taken when a start is accepted, so a word written during a conversion acts
 from the next one.
 
 Budget
