@@ -4,14 +4,16 @@ CORE_LEAVES := ptat_gen ctat_gen mirror_bank ramp_switch
 
 .PHONY: core-layout core-schematic core-png core-signoff
 
-# CORE LAYOUT
-core-layout: $(LAYOUT_DIR)/ladrem_core.gds
-
-$(LAYOUT_DIR)/ladrem_core.gds: layout/ladrem_core.tcl
+# DRAWN CELLS
+# Each script writes build/layout/CELL.gds and prints "CELL: W x H um" as its last step
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1
-	@grep -q '^ladrem_core: ' $(LAYOUT_DIR)/magic.log && test -s $@ || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT_DIR)/$*.log 2>&1
+	@grep -q '^$*: ' $(LAYOUT_DIR)/$*.log && test -s $@ || { tail -20 $(LAYOUT_DIR)/$*.log; exit 1; }
+
+# CORE LAYOUT
+core-layout: $(LAYOUT_DIR)/ladrem_core.gds
 
 # CORE SCHEMATIC
 # The four leaves with their .subckt lines restored, then the level above them
