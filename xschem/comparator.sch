@@ -6,9 +6,9 @@ S {}
 E {}
 T {comparator} 40 -980 0 0 0.5 0.5 {}
 T {CMP rises when RAMP passes VTH. A pfet pair into an nfet mirror, a common-source stage and two inverters. EN low and ENB high switch it off with CMP low} 40 -930 0 0 0.3 0.3 {}
-T {MNBIAS, MPTAIL and MPLOAD are instance arrays of unit devices. xschem expands each
-into separate units, each with its own mismatch draw. The CW capacitors are estimated
-wire loads, since the cell is not drawn in layout.} 40 -880 0 0 0.25 0.25 {layer=8}
+T {The pair, the nfet mirror, MNBIAS, MPTAIL and MPLOAD are instance arrays of unit devices,
+as drawn in the layout. xschem expands each into separate units, each with its own mismatch
+draw. The cell is drawn, so its wiring comes from the extraction.} 40 -880 0 0 0.25 0.25 {layer=8}
 T {The pair is standard-Vt so that its source sits about 0.9 V above RAMP and both halves
 stay saturated from RAMP = 0 up to the trip at every corner. With pfet_01v8_lvt the RAMP
 half ran in triode at low common mode, which bent the ramp and made the delay follow VTH.} 1040 -880 0 0 0.25 0.25 {layer=8}
@@ -38,11 +38,12 @@ T {diode for IBIAS, 4 units of
 50 nA, long L for low CLM} 550 250 0 0 0.25 0.25 {layer=8}
 T {one unit, 50 nA
 into MPBIAS} 790 250 0 0 0.25 0.25 {layer=8}
-T {saturated down to VTH = 0.12 V,
-16 um2 for 2 mV pair offset} 980 -380 0 0 0.25 0.25 {layer=8}
+T {4 units of 2 by 2 um, saturated down
+to VTH = 0.12 V, 16 um2 for 2 mV pair offset} 980 -380 0 0 0.25 0.25 {layer=8}
 T {matches MPVTH, small gate
 area keeps the ramp straight} 1650 -300 0 0 0.25 0.25 {layer=8}
-T {20 um2 for matching} 1190 250 0 0 0.25 0.25 {layer=8}
+T {2 units of 2 by 5 um,
+20 um2 for matching} 1190 250 0 0 0.25 0.25 {layer=8}
 T {matches MNMIRROR1} 1590 250 0 0 0.25 0.25 {layer=8}
 T {holds OUT1 near its trip
 level until the crossing} 1810 -50 0 0 0.25 0.25 {layer=8}
@@ -73,8 +74,6 @@ N 780 -400 880 -400 {lab=PBIAS}
 N 880 -400 1320 -400 {lab=PBIAS}
 N 1320 -520 1320 -400 {lab=PBIAS}
 N 1320 -520 1340 -520 {lab=PBIAS}
-N 880 -400 880 -370 {lab=PBIAS}
-N 880 -310 880 -290 {lab=VSSA}
 N 40 80 180 80 {lab=IBIAS}
 N 180 80 340 80 {lab=IBIAS}
 N 340 80 480 80 {lab=IBIAS}
@@ -86,8 +85,6 @@ N 180 80 180 170 {lab=IBIAS}
 N 40 200 140 200 {lab=ENB}
 N 180 230 180 360 {lab=VSSA}
 N 180 200 210 200 {lab=VSSA}
-N 340 80 340 110 {lab=IBIAS}
-N 340 170 340 360 {lab=VSSA}
 N 480 80 480 200 {lab=IBIAS}
 N 480 200 500 200 {lab=IBIAS}
 N 540 80 540 170 {lab=IBIAS}
@@ -103,8 +100,6 @@ N 1380 -320 1440 -320 {lab=TAIL}
 N 1440 -320 1580 -320 {lab=TAIL}
 N 1180 -320 1180 -270 {lab=TAIL}
 N 1580 -320 1580 -270 {lab=TAIL}
-N 1440 -320 1440 -290 {lab=TAIL}
-N 1440 -230 1440 -210 {lab=VSSA}
 N 1040 -240 1140 -240 {lab=VTH}
 N 1180 -240 1210 -240 {lab=VDDA}
 N 1580 -240 1610 -240 {lab=VDDA}
@@ -118,8 +113,6 @@ N 1180 120 1260 120 {lab=MIRROR}
 N 1260 120 1260 200 {lab=MIRROR}
 N 1220 200 1260 200 {lab=MIRROR}
 N 1260 200 1540 200 {lab=MIRROR}
-N 1100 -40 1180 -40 {lab=MIRROR}
-N 1100 20 1100 40 {lab=VSSA}
 N 1180 230 1180 360 {lab=VSSA}
 N 1150 200 1180 200 {lab=VSSA}
 N 1580 230 1580 360 {lab=VSSA}
@@ -139,8 +132,6 @@ N 1580 120 1820 120 {lab=OUT1}
 N 1820 120 1900 120 {lab=OUT1}
 N 1900 120 1900 200 {lab=OUT1}
 N 1900 200 1940 200 {lab=OUT1}
-N 1820 120 1820 150 {lab=OUT1}
-N 1820 210 1820 360 {lab=VSSA}
 N 1980 -640 1980 -550 {lab=VDDA}
 N 1980 -520 2010 -520 {lab=VDDA}
 N 1910 -520 1940 -520 {lab=PBIAS}
@@ -156,8 +147,6 @@ N 2220 -200 2220 170 {lab=OUT2}
 N 2150 200 2180 200 {lab=ENB}
 N 2220 230 2220 360 {lab=VSSA}
 N 2220 200 2250 200 {lab=VSSA}
-N 2320 -200 2320 -170 {lab=OUT2}
-N 2320 -110 2320 -90 {lab=VSSA}
 N 2440 -520 2460 -520 {lab=OUT2}
 N 2440 -520 2440 -200 {lab=OUT2}
 N 2440 -200 2440 200 {lab=OUT2}
@@ -170,8 +159,6 @@ N 2500 -490 2500 -100 {lab=OUT3}
 N 2500 -100 2500 170 {lab=OUT3}
 N 2500 -100 2620 -100 {lab=OUT3}
 N 2620 -100 2720 -100 {lab=OUT3}
-N 2620 -100 2620 -70 {lab=OUT3}
-N 2620 -10 2620 10 {lab=VSSA}
 N 2720 -520 2740 -520 {lab=OUT3}
 N 2720 -520 2720 -100 {lab=OUT3}
 N 2720 -100 2720 200 {lab=OUT3}
@@ -184,8 +171,6 @@ N 2780 -490 2780 -100 {lab=CMP}
 N 2780 -100 2780 170 {lab=CMP}
 N 2780 -100 2900 -100 {lab=CMP}
 N 2900 -100 3040 -100 {lab=CMP}
-N 2900 -100 2900 -70 {lab=CMP}
-N 2900 -10 2900 360 {lab=VSSA}
 C {iopin.sym} 40 -640 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 360 0 1 {name=p2 lab=VSSA}
 C {ipin.sym} 40 -520 0 0 {name=p3 lab=EN}
@@ -264,8 +249,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1160 -240 0 0 {name=MPVTH
-W=8
+C {sky130_fd_pr/pfet_01v8.sym} 1160 -240 0 0 {name=MPVTH[3:0]
+W=2
 L=2
 nf=1
 mult=1
@@ -278,8 +263,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -240 0 0 {name=MPRAMP
-W=8
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -240 0 0 {name=MPRAMP[3:0]
+W=2
 L=2
 nf=1
 mult=1
@@ -292,10 +277,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 1 {name=MNMIRROR1
-W=4
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 1 {name=MNMIRROR1[1:0]
+W=2
 L=5
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -306,10 +291,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1560 200 0 0 {name=MNMIRROR2
-W=4
+C {sky130_fd_pr/nfet_01v8.sym} 1560 200 0 0 {name=MNMIRROR2[1:0]
+W=2
 L=5
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -446,30 +431,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {capa.sym} 1820 180 0 0 {name=CWOUT1
-value=1f
-m=1}
-C {capa.sym} 1100 -10 0 0 {name=CWMIRROR
-value=2f
-m=1}
-C {capa.sym} 1440 -260 0 0 {name=CWTAIL
-value=2f
-m=1}
-C {capa.sym} 2320 -140 0 0 {name=CWOUT2
-value=1f
-m=1}
-C {capa.sym} 2620 -40 0 0 {name=CWOUT3
-value=1f
-m=1}
-C {capa.sym} 880 -340 0 0 {name=CWPBIAS
-value=3f
-m=1}
-C {capa.sym} 340 140 0 0 {name=CWIBIAS
-value=2f
-m=1}
-C {capa.sym} 2900 -40 0 0 {name=CWCMP
-value=2f
-m=1}
 C {lab_pin.sym} 510 -520 0 1 {name=l1 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 810 -520 0 1 {name=l2 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1410 -520 0 1 {name=l3 sig_type=std_logic lab=VDDA}
@@ -488,11 +449,6 @@ C {lab_pin.sym} 2010 200 0 1 {name=l15 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2250 200 0 1 {name=l16 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2530 200 0 1 {name=l17 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2810 200 0 1 {name=l18 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 880 -290 0 1 {name=l19 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1440 -210 0 1 {name=l20 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1100 40 0 1 {name=l21 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 2320 -90 0 1 {name=l22 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 2620 10 0 1 {name=l23 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1910 -520 0 0 {name=l24 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 2150 200 0 0 {name=l25 sig_type=std_logic lab=ENB}
 C {lab_wire.sym} 1080 -400 0 0 {name=l26 sig_type=std_logic lab=PBIAS}
