@@ -3,8 +3,8 @@ Ladrem comparator delay at V_PTAT and at V_PTAT/2
 * SOURCES FROM THE CORE
 * The core's outputs are high-impedance mirror currents: IBCMP into the comparator's diode, I_V
 * into R_PTAT with its mid-tap, and I_REF into the ramp capacitor. Each is a current with the
-* core's value at 27 C. IBCMP and V_PTAT scale with absolute temperature, I_REF is held at its
-* 27 C value so that both thresholds see the same slope.
+* core's value at 27 C. IBCMP and V_PTAT scale with absolute temperature, and I_REF is held at
+* its 27 C value so that both thresholds see the same slope. R_PTAT is 22 units of 47.1 kohm.
 .param vdd=1.8
 .param ibias_27=217n
 .param vptat_27=0.368
@@ -13,46 +13,52 @@ Ladrem comparator delay at V_PTAT and at V_PTAT/2
 .param cramp=26p
 
 * TIMING
-* SEN keeps the latch set for 10 us, so that the bias and the tap's capacitor settle before RST
-* falls and the ramp starts. The ramp reaches V_PTAT within 62 us at 120 C.
-.param t_sen=10u
+* The comparator is enabled from the start, and I_REF is steered onto the ramp at 10 us, once
+* the bias and the tap's capacitor have settled. RAMP starts from 0 V as after the reset. The ramp reaches V_PTAT within 62 us at 120 C.
+.param t_start=10u
 
 * SUPPLIES
-* The kit buffers sit on their own source, so that i(vdda) is the comparator's and the latch's.
+* The kit cells sit on their own source, so that i(vdda) is the comparator's alone.
 vdda VDDA 0 {vdd}
 vdrv VDRV 0 {vdd}
 
-* START, TAP AND CLEAR THROUGH KIT BUFFERS
-vsen sen_c 0 pwl(0 {vdd} {t_sen} {vdd} {t_sen+1n} 0)
-xbsen sen_c 0 0 VDRV VDRV SEN sky130_fd_sc_hd__buf_2
-vfull full_c 0 0
-xbfull full_c 0 0 VDRV VDRV FULL sky130_fd_sc_hd__buf_2
-vhalf half_c 0 {vdd}
-xbhalf half_c 0 0 VDRV VDRV HALF sky130_fd_sc_hd__buf_2
-vclr clr_c 0 0
-xbclr clr_c 0 0 VDRV VDRV CLR sky130_fd_sc_hd__buf_2
+* ENABLE THROUGH KIT BUFFERS
+ven en_c 0 {vdd}
+xben en_c 0 0 VDRV VDRV EN sky130_fd_sc_hd__buf_2
+venb enb_c 0 0
+xbenb enb_c 0 0 VDRV VDRV ENB sky130_fd_sc_hd__buf_2
 
 * ONE CONVERSION
-* The comparator between its real neighbours: tap_select on VTH, the enable latch on CMP, EN and
-* ENB, and the ramp capacitor with a reset switch of the core's size on RAMP.
-.subckt conversion VDDA SEN TAP CLR
+* CMP drives a NOR input of the size of the enable latch's, with the other input low as CLR is.
+* VTH carries the tap's capacitor (cap_mim_m3_1, 22.21 um square).
+.subckt conversion VDDA EN ENB VTH
 bibias 0 IBIAS i = {ibias_27}*(temper + 273.15)/300.15
-biv 0 VPTAT i = {vptat_27/rptat}*(temper + 273.15)/300.15
-rupper VPTAT VHALF {rptat/2}
-rlower VHALF 0 {rptat/2}
-xtap VDDA 0 TAP VPTAT VHALF VTH tap_select
 xcmp VDDA 0 EN ENB IBIAS VTH RAMP CMP comparator
-xlatch VDDA 0 SEN CMP CLR EN ENB RST enable_latch
-iref 0 RAMP {iref}
+xload CMP 0 0 0 VDDA VDDA CMPB sky130_fd_sc_hd__nor2_1
+iref 0 RAMP pwl(0 0 {t_start} 0 {t_start+1n} {iref})
 cramp RAMP 0 {cramp}
-xreset RAMP RST 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+ctap VTH 0 987f
 .ends
 
-xfull VDDA SEN FULL CLR conversion
-xhalf VDDA SEN HALF CLR conversion
+* THRESHOLDS
+* Each conversion has its own R_PTAT, and its tap through the on-resistance of tap_select's
+* transmission gate. The source impedance matters: the pair's gate current during the ramp flows
+* through it, and it is R_PTAT at the top tap and half of it at the mid-tap.
+bivfull 0 PTAT_FULL i = {vptat_27/rptat}*(temper + 273.15)/300.15
+rupperfull PTAT_FULL HALF_FULL {rptat/2}
+rlowerfull HALF_FULL 0 {rptat/2}
+rtapfull PTAT_FULL VTH_FULL 5k
+xfull VDDA EN ENB VTH_FULL conversion
 
-.save v(VDDA) v(SEN) v(xfull.RAMP) v(xfull.VTH) v(xfull.CMP) v(xhalf.RAMP) v(xhalf.VTH) v(xhalf.CMP)
+bivhalf 0 PTAT_HALF i = {vptat_27/rptat}*(temper + 273.15)/300.15
+rupperhalf PTAT_HALF HALF_HALF {rptat/2}
+rlowerhalf HALF_HALF 0 {rptat/2}
+rtaphalf HALF_HALF VTH_HALF 5k
+xhalf VDDA EN ENB VTH_HALF conversion
+
+.ic v(xfull.RAMP)=0 v(xhalf.RAMP)=0
+
+.save v(VDDA) v(xfull.RAMP) v(VTH_FULL) v(xfull.CMP) v(xhalf.RAMP) v(VTH_HALF) v(xhalf.CMP)
 
 .control
 set wr_singlescale
@@ -63,8 +69,8 @@ meas tran supply find v(VDDA) at=1u
 let half_vdd = 0.5 * supply
 
 * THRESHOLDS AS SET BEFORE THE RAMP
-meas tran vth_full find v(xfull.VTH) at=9.9u
-meas tran vth_half find v(xhalf.VTH) at=9.9u
+meas tran vth_full find v(VTH_FULL) at=9.9u
+meas tran vth_half find v(VTH_HALF) at=9.9u
 
 * DELAY FROM THE RAMP'S CROSSING OF THE SETTLED THRESHOLD TO CMP
 meas tran ramp_full when v(xfull.RAMP)=$&vth_full rise=1 td=10u

@@ -1,8 +1,10 @@
 # UNIT ROWS
 # One letter per unit, left to right, - a dummy. Legend: drain, gate, source.
 
-# Input pair, 4 units of 2 by 2 um a side. A is MPVTH, B MPRAMP.
-set PAIR_MAP "-ABBABAAB-"
+# Input pair, 4 units of 2 by 2 um a side. A is MPVTH, B MPRAMP. Each unit's gate contact sits
+# above the row (u), on the VTH line, or below it (d), on the RAMP line.
+set PAIR_MAP   "-ABBABAAB-"
+set PAIR_GATES "dudduduudd"
 set PAIR_LEGEND {
     A {MIRROR VTH TAIL}
     B {OUT1 RAMP TAIL}
@@ -154,13 +156,17 @@ proc to_rail {pins pin rail_y} {
     rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $rail_y
 }
 
-# A row of unit devices from x0 on, one entry a unit: letter, pins, x
+# A row of unit devices from x0 on, one entry a unit: letter, pins, x. The gate contacts are
+# all on one side (top or bottom), or on the side that a map of u and d gives for each unit.
 proc unit_row {model w l map x0 pitch y side} {
     set units {}
     for {set position 0} {$position < [string length $map]} {incr position} {
         set x [expr {$x0 + $position * $pitch}]
         set letter [string index $map $position]
-        set unit_side [expr {[llength $side] > 1 ? [dict get $side $letter] : $side}]
+        set unit_side $side
+        if {[string length $side] == [string length $map]} {
+            set unit_side [expr {[string index $side $position] eq "u" ? "top" : "bottom"}]
+        }
         set pins [mos $model $w $l $x $y $unit_side]
         dict set pins M [string range $model 0 3]
         lappend units [list $letter $pins $x]
@@ -168,13 +174,12 @@ proc unit_row {model w l map x0 pitch y side} {
     return $units
 }
 
-# Gate line on metal1 over the gate contacts of the given letters, from x_from on if given
-proc gate_line {units letters half {x_from ""}} {
+# Gate line on metal1 over the gate contacts of the units, out to x_from if given
+proc gate_line {units half {x_from ""}} {
     set low ""
     set high ""
     foreach unit $units {
         lassign $unit letter pins
-        if {[string first $letter $letters] < 0} continue
         lassign [dict get $pins G] x gate_y
         set width [strip $pins]
         if {$low eq "" || $x - $half < $low} {set low [expr {$x - $half}]}
@@ -183,6 +188,14 @@ proc gate_line {units letters half {x_from ""}} {
     if {$x_from ne ""} {set low [expr {min($low, $x_from - 0.18)}]; set high [expr {max($high, $x_from + 0.18)}]}
     rect m1 $low [expr {$gate_y - $width}] $high [expr {$gate_y + $width}]
     return $gate_y
+}
+
+proc real_units {units} {
+    set real {}
+    foreach unit $units {
+        if {[lindex $unit 0] ne "-"} {lappend real $unit}
+    }
+    return $real
 }
 
 # A row of single devices from x on, their channels aligned on one edge: the bottom edge
@@ -261,7 +274,7 @@ set NWELL_TOP [expr {$TAIL_Y + 2.0}]
 # above the row and RAMP's below, so neither gate line crosses the other, and no metal runs over
 # a channel. VTH leaves left of the row and RAMP between the first dummy and the first unit.
 set PAIR_X0 [expr {$RING_LEFT + 4.0}]
-set pair [unit_row pfet_01v8 2 2 $PAIR_MAP $PAIR_X0 $PAIR_PITCH $PAIR_Y {A top B bottom - bottom}]
+set pair [unit_row pfet_01v8 2 2 $PAIR_MAP $PAIR_X0 $PAIR_PITCH $PAIR_Y $PAIR_GATES]
 foreach unit $pair {
     lassign $unit letter pins x
     if {$letter eq "-"} {
@@ -277,8 +290,13 @@ foreach unit $pair {
 }
 set vth_x [expr {$PAIR_X0 - $PAIR_PITCH / 2.0}]
 set ramp_x [expr {$PAIR_X0 + $PAIR_PITCH / 2.0}]
-drop VTH $vth_x [gate_line $pair A 0.98 $vth_x]
-drop RAMP $ramp_x [gate_line $pair B 0.98 $ramp_x]
+set upper {}
+set lower {}
+foreach unit [real_units $pair] {
+    if {[lindex [dict get [lindex $unit 1] G] 1] > $PAIR_Y} {lappend upper $unit} else {lappend lower $unit}
+}
+drop VTH $vth_x [gate_line $upper 0.98 $vth_x]
+drop RAMP $ramp_x [gate_line $lower 0.98 $ramp_x]
 set pair_right [expr {$PAIR_X0 + [string length $PAIR_MAP] * $PAIR_PITCH - $PAIR_PITCH / 2.0}]
 
 # TAIL, LOAD AND BIAS PFETS
@@ -302,7 +320,7 @@ foreach unit $tail {
     }
     if {$exit_x eq "" && $xd > $pair_right + 1.0} {set exit_x [expr {$xd + $TAIL_PITCH / 2.0}]}
 }
-gate_line $tail TLB 0.98
+gate_line [real_units $tail] 0.98
 drop PBIAS $exit_x $TAIL_GATE_Y
 drop OUT2 [expr {$exit_x + 0.75}] [dict get $TRACK_Y OUT2/local] m3
 reach OUT2/local [expr {$exit_x + 0.75}]
@@ -323,7 +341,7 @@ foreach unit $mirror {
     if {$letter eq "A"} {diode $pins}
     drop $drain $xd $y
 }
-gate_line $mirror AB 2.48
+gate_line [real_units $mirror] 2.48
 set mirror_right [expr {$MIRROR_X0 + ([string length $MIRROR_MAP] - 0.5) * $MIRROR_PITCH}]
 
 # SECOND STAGE
@@ -368,7 +386,7 @@ foreach unit $bias {
 }
 set ibias_x [expr {$stage_right + 1.5}]
 set pbias_x [expr {$ibias_x + 1.0}]
-drop IBIAS $ibias_x [gate_line $bias AB 3.98 $ibias_x]
+drop IBIAS $ibias_x [gate_line [real_units $bias] 3.98 $ibias_x]
 drop PBIAS $pbias_x [dict get $TRACK_Y PBIAS/low] m3
 reach PBIAS/low $pbias_x
 

@@ -1,0 +1,10 @@
+.PHONY: comparator-signoff
+
+# SIGN-OFF OF THE DRAWN COMPARATOR
+# Its configuration of kind analog runs with the project's own, ahead of it
+all: $(BUILD)/layout/comparator.gds
+signoff: comparator-signoff
+
+comparator-signoff: $(BUILD)/layout/comparator.gds $(BUILD)/xschem/comparator.spice \
+  $(BUILD)/xschem/tap_select.spice $(BUILD)/xschem/enable_latch.spice
+	signoff run signoff/comparator.toml
