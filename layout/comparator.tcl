@@ -10,8 +10,10 @@ set PAIR_LEGEND {
     B {OUT1 RAMP TAIL}
 }
 
-# Tail, load and bias pfets, all 1 by 2 um on PBIAS. T is MPTAIL, L MPLOAD, B MPBIAS.
-set TAIL_MAP "-TTTTTLTTTTLBLTTTTLTTTTT-"
+# Tail, load and bias pfets, all 1 by 2 um on PBIAS. T is MPTAIL, L MPLOAD, B MPBIAS. The load
+# units sit next to MPBIAS in the middle, which keeps OUT2's wiring short, since OUT2 rises on
+# the load's 200 nA and its capacitance sets much of the delay.
+set TAIL_MAP "-TTTTTTTTTLLBLLTTTTTTTTT-"
 set TAIL_LEGEND {
     T {TAIL PBIAS VDDA}
     L {OUT2 PBIAS VDDA}
@@ -37,23 +39,31 @@ set STAGE {
     MNCLAMP nfet_01v8 0.42 0.3 OUT1 OUT1 OUT2
     MNGAIN  nfet_01v8 2.4  0.6 OUT2 OUT1 VSSA
 }
-# The switching devices, in a ring of their own
+# The first inverter and OUT2's power-down switch sit by MNGAIN. OUT2 rises on the load's
+# 200 nA, so each femtofarad on it adds 4.5 ns of delay, and its run to the switch ring added 70 ns.
+set OUT2_NFETS {
+    MNPULL    nfet_01v8 0.42 0.3  OUT3  OUT2 VSSA
+    MNOFFOUT  nfet_01v8 0.42 0.15 OUT2  ENB  VSSA
+}
+set OUT2_PFETS {
+    MPPULL    pfet_01v8 0.42 0.5 OUT3  OUT2 VDDA
+}
+# The other switching devices, in a ring of their own. Ordered so that no drop from below meets
+# one from above.
 set SWITCH_PFETS {
     MPOFFBIAS pfet_01v8 0.42 0.5 PBIAS EN   VDDA
-    MPPULL    pfet_01v8 0.42 0.5 OUT3  OUT2 VDDA
     MPINV     pfet_01v8 0.42 0.5 CMP   OUT3 VDDA
 }
-# in an order where no drop from below meets one from above
 set SWITCH_NFETS {
     MNOFFBIAS nfet_01v8 0.42 0.15 IBIAS ENB  VSSA
-    MNPULL    nfet_01v8 0.42 0.3  OUT3  OUT2 VSSA
     MNINV     nfet_01v8 0.42 0.15 CMP   OUT3 VSSA
-    MNOFFOUT  nfet_01v8 0.42 0.15 OUT2  ENB  VSSA
 }
 
 # Channel tracks from the top. VTH and RAMP sit next to the pair and end at its left, CMP, EN
 # and ENB sit at the bottom and live only in the switch ring, so the inputs never run beside them.
-set TRACKS {VTH RAMP MIRROR OUT1 OUT2 PBIAS IBIAS OUT3 EN ENB CMP}
+# A free track (-) keeps OUT1 off MIRROR, which moves the other way at the trip, and OUT2, which
+# swings rail to rail, off the bias lines. Each femtofarad on OUT1 adds about 4.5 ns of delay.
+set TRACKS {VTH RAMP MIRROR - OUT1 PBIAS IBIAS - OUT2 OUT3 EN ENB CMP}
 set LEFT_PORTS {VTH RAMP IBIAS}
 set RIGHT_PORTS {EN ENB CMP}
 
@@ -363,7 +373,11 @@ drop OUT2 $x $y
 lassign [dict get $gain G] x gate_y
 drop OUT1 $x $gate_y
 to_rail $gain S $PSUB_TOP
-set stage_right [expr {$x + 0.5}]
+lassign [device_row $OUT2_NFETS [expr {$x + 0.5}] $ROW_TOP bottom] nfet_pins stage_right
+foreach entry $nfet_pins {wire_device $entry VSSA $PSUB_TOP}
+lassign [device_row $OUT2_PFETS [expr {$exit_x + 2.6}] [expr {$NWELL_BOTTOM + 1.2}] top] pfet_pins pfet_right
+foreach entry $pfet_pins {wire_device $entry VDDA $NWELL_BOTTOM}
+set stage_right [expr {max($stage_right, $pfet_right)}]
 
 # BIAS NFETS
 # IBIAS and PBIAS rise to the channel right of the second stage
@@ -384,7 +398,7 @@ foreach unit $bias {
         drop PBIAS/low $xd $y
     }
 }
-set ibias_x [expr {$stage_right + 1.5}]
+set ibias_x [expr {$stage_right + 0.6}]
 set pbias_x [expr {$ibias_x + 1.0}]
 drop IBIAS $ibias_x [gate_line [real_units $bias] 3.98 $ibias_x]
 drop PBIAS $pbias_x [dict get $TRACK_Y PBIAS/low] m3
