@@ -355,7 +355,8 @@ gate_line [real_units $mirror] 2.48
 set mirror_right [expr {$MIRROR_X0 + ([string length $MIRROR_MAP] - 0.5) * $MIRROR_PITCH}]
 
 # SECOND STAGE
-# The clamp's source meets MNGAIN's drain on metal1, so OUT2 leaves by one drop
+# The clamp's source meets MNGAIN's drain on metal1, so OUT2 leaves by one drop. The first
+# inverter's pfet sits in the nwell right of the pair, more than 7 um from its last dummy.
 lassign $STAGE clamp_name model w l
 set clamp_x [expr {$mirror_right + 1.0}]
 set clamp [mos $model $w $l $clamp_x [expr {$ROW_TOP - $w / 2.0}] bottom]
@@ -409,8 +410,8 @@ ring psub $RING_LEFT $PSUB_BOTTOM $NWELL_RIGHT $PSUB_TOP
 ring nwell $RING_LEFT $NWELL_BOTTOM $NWELL_RIGHT $NWELL_TOP
 
 # SWITCH RING
-# Inverters and power-down switches, which swing rail to rail, in rings of their own right of
-# the matched devices
+# The output inverter and the bias power-down switches, in rings of their own right of the
+# matched devices
 set SWITCH_LEFT [expr {$NWELL_RIGHT + 3.0}]
 lassign [device_row $SWITCH_PFETS [expr {$SWITCH_LEFT + 0.6}] [expr {$NWELL_BOTTOM + 1.2}] top] pfet_pins pfet_right
 lassign [device_row $SWITCH_NFETS [expr {$SWITCH_LEFT + 0.6}] [expr {$PSUB_TOP - 1.2}] bottom] nfet_pins nfet_right
