@@ -26,14 +26,10 @@ T {series pair, L 0.25
 for leakage} 1390 -260 0 0 0.25 0.25 {layer=8}
 T {minimum,
 speed not critical} 1310 60 0 0 0.25 0.25 {layer=8}
-T {estimated
-wire load} 1640 40 0 0 0.25 0.25 {layer=8}
 T {series pair, L 0.25
 for leakage} 1930 -260 0 0 0.25 0.25 {layer=8}
 T {minimum,
 speed not critical} 1850 60 0 0 0.25 0.25 {layer=8}
-T {estimated
-wire load} 2180 40 0 0 0.25 0.25 {layer=8}
 T {series pair, L 0.25
 for leakage} 2470 -260 0 0 0.25 0.25 {layer=8}
 T {minimum,
@@ -111,8 +107,6 @@ N 1280 0 1310 0 {lab=VSSA}
 N 1500 0 1530 0 {lab=VSSA}
 N 1280 30 1280 260 {lab=VSSA}
 N 1500 30 1500 260 {lab=VSSA}
-N 1620 -90 1620 -60 {lab=Q}
-N 1620 0 1620 260 {lab=VSSA}
 N 1760 -180 1780 -180 {lab=Q}
 N 1760 -180 1760 -90 {lab=Q}
 N 1760 -90 1760 0 {lab=Q}
@@ -132,8 +126,6 @@ N 1820 0 1850 0 {lab=VSSA}
 N 2040 0 2070 0 {lab=VSSA}
 N 1820 30 1820 260 {lab=VSSA}
 N 2040 30 2040 260 {lab=VSSA}
-N 2160 -90 2160 -60 {lab=QB}
-N 2160 0 2160 260 {lab=VSSA}
 N 2300 -180 2320 -180 {lab=QB}
 N 2300 -180 2300 -90 {lab=QB}
 N 2300 -90 2300 0 {lab=QB}
@@ -162,8 +154,6 @@ N 2900 -90 2900 -30 {lab=RST}
 N 2900 -90 3240 -90 {lab=RST}
 N 2900 0 2930 0 {lab=VSSA}
 N 2900 30 2900 260 {lab=VSSA}
-N 3040 -90 3040 -60 {lab=RST}
-N 3040 0 3040 260 {lab=VSSA}
 N 2020 500 2920 500 {lab=VDDA}
 N 2520 920 3060 920 {lab=VSSA}
 N 2040 710 2080 710 {lab=QB}
@@ -197,8 +187,6 @@ N 2920 710 2920 770 {lab=EN}
 N 2920 710 3240 710 {lab=EN}
 N 2920 800 2950 800 {lab=VSSA}
 N 2920 830 2920 920 {lab=VSSA}
-N 3060 710 3060 740 {lab=EN}
-N 3060 800 3060 920 {lab=VSSA}
 N 2800 1020 2920 1020 {lab=VDDA}
 N 2800 1440 3060 1440 {lab=VSSA}
 N 2880 1140 2880 1230 {lab=QA}
@@ -210,8 +198,6 @@ N 2920 1230 2920 1290 {lab=ENB}
 N 2920 1230 3240 1230 {lab=ENB}
 N 2920 1320 2950 1320 {lab=VSSA}
 N 2920 1350 2920 1440 {lab=VSSA}
-N 3060 1230 3060 1260 {lab=ENB}
-N 3060 1320 3060 1440 {lab=VSSA}
 C {iopin.sym} 40 -400 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 260 0 1 {name=p2 lab=VSSA}
 C {ipin.sym} 40 100 0 0 {name=p3 lab=SEN}
@@ -640,21 +626,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {capa.sym} 3060 770 0 0 {name=CW1
-value=100f
-m=1}
-C {capa.sym} 3060 1290 0 0 {name=CW2
-value=100f
-m=1}
-C {capa.sym} 3040 -30 0 0 {name=CW3
-value=10f
-m=1}
-C {capa.sym} 1620 -30 0 0 {name=CW4
-value=2f
-m=1}
-C {capa.sym} 2160 -30 0 0 {name=CW5
-value=2f
-m=1}
 C {lab_pin.sym} 350 -300 0 1 {name=l1 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 350 -180 0 1 {name=l2 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 350 0 0 1 {name=l3 sig_type=std_logic lab=VSSA}

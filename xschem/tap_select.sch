@@ -7,8 +7,7 @@ E {}
 T {tap_select} 40 -660 0 0 0.5 0.5 {}
 T {VTH follows VHALF while HALF is high and VPTAT while HALF is low, with a 1 pF filter} 40 -610 0 0 0.3 0.3 {}
 T {At 0.14 to 0.5 V only the nfets conduct. The pfets are kept at the nfet size so their
-overlap charge cancels the nfet feedthrough when HALF toggles. The CW capacitors are
-estimated wire loads, since the cell is not drawn in layout.} 40 -570 0 0 0.25 0.25 {layer=8}
+overlap charge cancels the nfet feedthrough when HALF toggles.} 40 -570 0 0 0.25 0.25 {layer=8}
 T {HALF COMPLEMENT} 40 -470 0 0 0.3 0.3 {}
 T {TRANSMISSION GATES} 560 -470 0 0 0.3 0.3 {}
 T {FILTER} 1140 -470 0 0 0.3 0.3 {}
@@ -42,20 +41,14 @@ N 260 -50 260 560 {lab=VSSA}
 N 260 -210 260 -160 {lab=HALFB}
 N 260 -160 260 -110 {lab=HALFB}
 N 260 -160 400 -160 {lab=HALFB}
-N 400 -160 400 -130 {lab=HALFB}
-N 400 -70 400 560 {lab=VSSA}
 N 560 60 680 60 {lab=VHALF}
 N 680 60 920 60 {lab=VHALF}
 N 920 30 920 60 {lab=VHALF}
 N 920 60 920 90 {lab=VHALF}
-N 680 60 680 90 {lab=VHALF}
-N 680 150 680 170 {lab=VSSA}
 N 560 360 680 360 {lab=VPTAT}
 N 680 360 920 360 {lab=VPTAT}
 N 920 330 920 360 {lab=VPTAT}
 N 920 360 920 390 {lab=VPTAT}
-N 680 360 680 390 {lab=VPTAT}
-N 680 450 680 560 {lab=VSSA}
 N 850 0 880 0 {lab=HALFB}
 N 850 120 880 120 {lab=HALF}
 N 850 300 880 300 {lab=HALF}
@@ -78,8 +71,6 @@ N 1200 150 1360 150 {lab=VTH}
 N 1360 150 1480 150 {lab=VTH}
 N 1200 150 1200 200 {lab=VTH}
 N 1200 260 1200 560 {lab=VSSA}
-N 1360 150 1360 200 {lab=VTH}
-N 1360 260 1360 560 {lab=VSSA}
 C {iopin.sym} 40 -400 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 560 0 1 {name=p2 lab=VSSA}
 C {ipin.sym} 40 -160 0 0 {name=p3 lab=HALF}
@@ -176,25 +167,12 @@ W=22.21
 L=22.21
 MF=1
 spiceprefix=X}
-C {capa.sym} 1360 230 0 0 {name=CW1
-value=10f
-m=1}
-C {capa.sym} 680 420 0 0 {name=CW2
-value=5f
-m=1}
-C {capa.sym} 680 120 0 0 {name=CW3
-value=5f
-m=1}
-C {capa.sym} 400 -100 0 0 {name=CW4
-value=2f
-m=1}
 C {lab_pin.sym} 290 -240 0 1 {name=l1 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 290 -80 0 1 {name=l2 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 950 0 0 1 {name=l3 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 950 120 0 1 {name=l4 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 950 300 0 1 {name=l5 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 950 420 0 1 {name=l6 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 680 170 0 1 {name=l7 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 850 0 0 0 {name=l8 sig_type=std_logic lab=HALFB}
 C {lab_pin.sym} 850 120 0 0 {name=l9 sig_type=std_logic lab=HALF}
 C {lab_pin.sym} 850 300 0 0 {name=l10 sig_type=std_logic lab=HALF}
