@@ -116,10 +116,11 @@ set MIMS {
 # lowest, below every net of the pfet row above them. VPG has no other gate line beside it,
 # and STARTB runs between two nets that stay still during start-up. RST and RSTB run between
 # EN and ENB, which stay still during a conversion, because their edges at the start of the ramp
-# put charge on IREF and RAMP.
+# put charge on IREF and RAMP. RAMP runs last, between the VSSA track and a VSSA shield, away
+# from the gate lines. A track named NET.suffix is a second track of NET.
 set TRACKS {
     VDDA NX1 NX2 NX3 NXV NXR NXK VPG PB VPC IB VCG NSE NKE IBCMP IREF ENB RSTB RST EN VG1
-    VHALF VNC NB STARTB RBOT RAMP NG ND2 VPTAT VX NR VSSA
+    VHALF VNC NB STARTB RBOT NG ND2 VPTAT VX NR VSSA.shield RAMP VSSA
 }
 set PORTS {VDDA VSSA EN ENB RST RAMP VPTAT VHALF IBCMP VX VG1}
 
@@ -164,11 +165,15 @@ proc device_row {devices x edge side} {
 set DROPS {}
 set SPAN [dict create]
 
-proc track_y {net} {
+proc track_y {track} {
     global TRACKS TRACK_TOP TRACK_PITCH
-    set index [lsearch -exact $TRACKS $net]
-    if {$index < 0} {error "no channel track for $net"}
+    set index [lsearch -exact $TRACKS $track]
+    if {$index < 0} {error "no channel track for $track"}
     return [grid [expr {$TRACK_TOP - $index * $TRACK_PITCH}]]
+}
+
+proc track_net {track} {
+    return [lindex [split $track .] 0]
 }
 
 proc reach {net x} {
@@ -181,9 +186,10 @@ proc reach {net x} {
     }
 }
 
-proc drop {net x y {from m1}} {
+proc drop {track x y {from m1}} {
     global DROPS
-    set target [track_y $net]
+    set net [track_net $track]
+    set target [track_y $track]
     set low [expr {min($y, $target)}]
     set high [expr {max($y, $target)}]
     # Two drops closer than the metal2 pitch of 0.6 um must not overlap
@@ -197,7 +203,7 @@ proc drop {net x y {from m1}} {
     if {$from eq "m1"} {via 1 $x $y}
     rect m2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
     via 2 $x $target
-    reach $net $x
+    reach $track $x
 }
 
 proc drop_high {net x y {from m2}} {
@@ -215,10 +221,10 @@ proc drop_high {net x y {from m2}} {
 
 proc tracks {left_end} {
     global SPAN PORTS
-    dict for {net span} $SPAN {
+    dict for {track span} $SPAN {
         lassign $span low high
-        if {$net in $PORTS} {set low $left_end}
-        set y [track_y $net]
+        if {[track_net $track] in $PORTS} {set low $left_end}
+        set y [track_y $track]
         rect m3 [expr {$low - 0.25}] [expr {$y - 0.15}] [expr {$high + 0.25}] [expr {$y + 0.15}]
     }
 }
@@ -523,10 +529,13 @@ foreach entry $mim_drops {
 }
 drop_high VHALF $tap_x $tap_y m2
 
-# Rings to their tracks
+# Rings to their tracks. The shield is tied at both ends, the right one just past RAMP's last drop.
 foreach x [list [expr {$RING_LEFT + 1.0}] [expr {$RING_RIGHT - 1.0}]] {
     drop VSSA $x $RING_TOP
 }
+drop VSSA.shield [expr {$RING_LEFT + 1.0}] $RING_TOP
+set shield_x [expr {[lindex [dict get $SPAN RAMP] 1] + 0.6}]
+while {[catch {drop VSSA.shield $shield_x $RING_TOP}]} {set shield_x [expr {$shield_x + 0.1}]}
 foreach x [list [expr {$RING_LEFT + 1.0}] [expr {$NWELL_RIGHT - 1.0}]] {
     drop VDDA $x $NWELL_BOTTOM
 }
