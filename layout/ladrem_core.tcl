@@ -356,11 +356,13 @@ set CELLS [dict create]
 # HEIGHTS
 # The resistor units set the height of the substrate ring, the channel sits on top of it
 # and the nwell, as high as the mirror array, on top of the channel. The generator draws a unit 0.16 um short of its
-# length, plus a 2.13 um contact head at each end. Each string has a link track at each end.
+# length, plus a 2.13 um contact head at each end. Each string has a link track at each end,
+# and the two string ends that fall at the bottom have a lead track each below the links.
 set link_index {a 0 b 1 U 2 L 3 X 4}
 set links [dict size $link_index]
+set leads 2
 set res_half [expr {($RES_L - 0.16) / 2.0 + 2.13}]
-set RES_Y [expr {$RING_BOTTOM + $res_half + 1.8 + $links * 0.8}]
+set RES_Y [expr {$RING_BOTTOM + $res_half + 1.8 + ($links + $leads) * 0.8}]
 set pad_top [expr {$RES_Y + $res_half}]
 set pad_bottom [expr {$RES_Y - $res_half}]
 set end_y [expr {$pad_top + 0.8 + $links * 0.8}]
@@ -406,7 +408,9 @@ proc res_link {name side x1 x2} {
 }
 
 # A string end goes to the ring for VSSA, or into the channel: up past the link tracks from
-# the top, and on metal4 over the array from the bottom
+# the top, and from the bottom along a lead track below the links and up a corridor right of
+# the array, so that no metal crosses a resistor body
+set LEADS 0
 proc res_end {x side net} {
     global pad_top pad_bottom end_y RING_TOP RING_BOTTOM
     set pad [expr {$side eq "top" ? $pad_top : $pad_bottom}]
@@ -416,8 +420,20 @@ proc res_end {x side net} {
         rect m1 [expr {$x - 0.18}] $pad [expr {$x + 0.18}] $end_y
         drop $net $x $end_y
     } else {
-        drop_high $net $x [expr {$pad + 1.0}] m1
+        res_lead $net $x
     }
+}
+
+proc res_lead {net x} {
+    global LEADS leads links pad_bottom res_right
+    if {$LEADS >= $leads} {error "no lead track left for $net"}
+    set y [expr {$pad_bottom - 0.8 - ($links + $LEADS) * 0.8}]
+    set corridor [expr {$res_right + 0.8 + $LEADS * 0.6}]
+    rect m1 [expr {$x - 0.18}] $pad_bottom [expr {$x + 0.18}] $y
+    via 1 $x $y
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$corridor + 0.13}] [expr {$y + 0.15}]
+    drop $net $corridor $y m2
+    incr LEADS
 }
 
 proc res_string {name units side first last} {
@@ -444,8 +460,11 @@ foreach x [dict get $strings -] {
     res_end $x bottom VSSA
 }
 res_link L $tap_side [lindex $upper end] [lindex $lower 0]
-set tap_x [expr {([lindex $upper end] + [lindex $lower 0]) / 2.0}]
-set tap_y [link_y $tap_side L]
+if {$tap_side eq "top"} {
+    res_end [lindex $upper end] top VHALF
+} else {
+    res_lead VHALF [lindex $upper end]
+}
 
 # NFET ROW
 # Top-aligned under the ring right of the resistors, gates down, sources on VSSA straight up
@@ -522,12 +541,11 @@ proc wire_device {entry rail_net rail_y} {
 foreach entry $nfet_pins {wire_device $entry VSSA $RING_TOP}
 foreach entry $pfet_pins {wire_device $entry VDDA $NWELL_BOTTOM}
 
-# Capacitor plates and the mid-tap over the other wiring on metal4
+# Capacitor plates over the other wiring on metal4
 foreach entry $mim_drops {
     lassign $entry net x y
     drop_high $net $x $y m4
 }
-drop_high VHALF $tap_x $tap_y m2
 
 # Rings to their tracks. The shield is tied at both ends, the right one just past RAMP's last drop.
 foreach x [list [expr {$RING_LEFT + 1.0}] [expr {$RING_RIGHT - 1.0}]] {
