@@ -261,7 +261,17 @@ proc pair_device {x y drain gate source trunks} {
         [list $source [expr {$x + [dict get $trunks $source]}] $bar_y]]
 }
 
-# Mirror half: drain stub from the left contact, source stub from the right one
+# Mirror half: drain stub from the left contact, source stub from the right one. Both stubs
+# turn down at the contact and run under the channel's edge, so that no metal1 lies over a
+# mirror gate whatever the net's trunk offset.
+proc mirror_stub {contact trunk y} {
+    set stub_y [expr {$y - 0.665}]
+    rect m1 [expr {$contact - 0.115}] [expr {$stub_y - 0.115}] [expr {$contact + 0.115}] $y
+    rect m1 [expr {min($contact, $trunk) - 0.115}] [expr {$stub_y - 0.115}] \
+        [expr {max($contact, $trunk) + 0.115}] [expr {$stub_y + 0.115}]
+    return $stub_y
+}
+
 proc mirror_device {x y drain gate source trunks} {
     global MIRROR_W MIRROR_L MIRROR_PITCH_X
     mos_place pfet_01v8_lvt $MIRROR_W $MIRROR_L $x $y none
@@ -278,17 +288,34 @@ proc mirror_device {x y drain gate source trunks} {
     set pins [list [list $gate [expr {$x + [dict get $trunks $gate]}] $gate_y]]
     if {$drain ne ""} {
         set xd [expr {$x + [dict get $trunks $drain]}]
-        rect m1 [expr {$x - $edge}] [expr {$y - 0.115}] $xd [expr {$y + 0.115}]
-        lappend pins [list $drain $xd $y]
+        lappend pins [list $drain $xd [mirror_stub [expr {$x - $edge}] $xd $y]]
     }
     if {$source eq ""} {
         rect m1 [expr {$x + $edge}] [expr {$y - 0.115}] [expr {$x + $MIRROR_PITCH_X - $edge}] [expr {$y + 0.115}]
     } else {
         set xs [expr {$x + [dict get $trunks $source]}]
-        rect m1 $xs [expr {$y - 0.115}] [expr {$x + $edge}] [expr {$y + 0.115}]
-        lappend pins [list $source $xs $y]
+        lappend pins [list $source $xs [mirror_stub [expr {$x + $edge}] $xs $y]]
     }
     return $pins
+}
+
+# Every column of the mirror gets a metal2 line at each trunk offset over the whole array:
+# a used trunk is drawn to the full height, an unused offset as a floating line. Every unit
+# then sits under the same metal2, and the thresholds of the groups shift alike.
+proc even_trunks {reach trunks columns x0 pitch_x bottom top} {
+    for {set column -1} {$column <= $columns} {incr column} {
+        set x [expr {$x0 + ($column + 1) * $pitch_x}]
+        dict for {net offset} $trunks {
+            set key [list $net [grid [expr {$x + $offset}]]]
+            if {[dict exists $reach $key]} {
+                lassign [dict get $reach $key] low high
+                dict set reach $key [list [expr {min($low, $bottom)}] [expr {max($high, $top)}]]
+            } else {
+                rect m2 [expr {$x + $offset - 0.13}] $bottom [expr {$x + $offset + 0.13}] $top
+            }
+        }
+    }
+    return $reach
 }
 
 # UNIT ARRAY
@@ -516,6 +543,8 @@ set mirror_columns [expr {2 * [string length [lindex $MIRROR_MAP 0]]}]
 set mirror_x0 [expr {$pfet_right + $MIRROR_GAP + $MIRROR_PITCH_X / 2.0}]
 set mirror_reach [unit_array mirror_device $MIRROR_MAP $MIRROR_LEGEND 2 $mirror_x0 $mirror_y0 \
     $MIRROR_PITCH_X $MIRROR_PITCH_Y $MIRROR_TRUNKS VDDA $NWELL_TOP]
+set mirror_reach [even_trunks $mirror_reach $MIRROR_TRUNKS $mirror_columns $mirror_x0 $MIRROR_PITCH_X \
+    [expr {$mirror_y0 - 0.8}] [expr {$mirror_y0 + ($mirror_rows + 1) * $MIRROR_PITCH_Y + 0.7}]]
 set NWELL_RIGHT [expr {$mirror_x0 + ($mirror_columns + 1.5) * $MIRROR_PITCH_X + 1.0}]
 
 # NWELL RING
