@@ -66,11 +66,18 @@ set RES_L 100
 # - a dummy. Each string and each half of R_PTAT has its centroid on the middle unit.
 set RES_MAP "--XUXbXXLXaXUXXbXLXXLXaXUXXbXLXXUXaXXLXbXUXXaXLXXXUXaXXUXbXLXXaXLXXUXbXXUXaXLXXLXbXXUXaXUXXbXLX--"
 
-# Single devices: name, model, W, L, drain, gate, source. The start-up devices take the
-# ends of the two rows that face each other, which keeps STARTB short, and the pfets on the
-# gate lines the end next to the mirror.
+# Single devices: name, model, W, L, drain, gate, source. The switches sit in rows of their
+# own, each in its own guard ring, so that their edges reach the substrate away from the
+# pair and the mirror.
 set NFETS {
     MS2   nfet_01v8 1    0.5  STARTB VSSA   VSSA
+    MNC2  nfet_01v8 12   0.5  VPG    VNC    ND2
+    MN4   nfet_01v8 6.25 6    VPC    NG     VSSA
+    M2    nfet_01v8 10   1    VCG    IB     VX
+    M1    nfet_01v8 10   2    IB     VG1    VSSA
+}
+# Drawn from right to left, so that MND3 and MND2 end next to MS2 and MNC2
+set SWITCH_NFETS {
     MND3  nfet_01v8 0.42 1    STARTB ENB    VSSA
     MND1  nfet_01v8 0.42 1    NG     ENB    VSSA
     MND2  nfet_01v8 0.42 1    VNC    ENB    VSSA
@@ -80,29 +87,36 @@ set NFETS {
     MDUMP nfet_01v8 0.42 1    IREF   RST    VSSA
     MSTR  nfet_01v8 0.42 1    IREF   RSTB   RAMP
     MND   nfet_01v8 0.42 1    IB     ENB    VSSA
-    M1    nfet_01v8 10   2    IB     VG1    VSSA
-    M2    nfet_01v8 10   1    VCG    IB     VX
-    MNB_0 nfet_01v8 0.5  20   VNC    VNC    NB
-    MNB_1 nfet_01v8 0.5  20   NB     VNC    VSSA
-    MN4   nfet_01v8 6.25 6    VPC    NG     VSSA
-    MNC2  nfet_01v8 12   0.5  VPG    VNC    ND2
 }
-set PFETS {
+# MNB_0 and MNB_1, one above the other, are drawn apart with their own gate tabs
+set MNB_W 0.5
+set MNB_L 20
+# The pfet row under the mirror is in groups, each in a gap between the mirror's trunks. The
+# start-up devices sit together over MND3, MS2 and CS, which keeps STARTB, NSE and NKE short.
+set SWITCH_PFETS {
     MRP   pfet_01v8     0.42 1    RSTB   RST    VDDA
-    MPC1  pfet_01v8_lvt 4    1    NG     VPC    NX1
-    MPC3  pfet_01v8_lvt 4    1    VNC    VPC    NX3
-    MVC   pfet_01v8_lvt 4    1    VPTAT  VPC    NXV
-    MRC   pfet_01v8_lvt 4    1    IREF   VPC    NXR
-    MKC   pfet_01v8_lvt 4    1    IBCMP  VPC    NXK
     MPD2  pfet_01v8     0.42 1    VPC    EN     VDDA
     MPD   pfet_01v8     0.42 1    VCG    EN     VDDA
+    MPD1  pfet_01v8     0.42 1    VPG    EN     VDDA
+}
+set START_SWITCHES {
     MS3   pfet_01v8     0.42 0.5  NSE    ENB    VDDA
     MK1   pfet_01v8     0.42 0.5  NKE    ENB    VDDA
+}
+set STARTERS {
     MK2   pfet_01v8     0.42 1    IB     STARTB NKE
     MS4   pfet_01v8     0.42 1    NG     STARTB NSE
     MS5   pfet_01v8     0.42 1    VNC    STARTB NSE
-    MPD1  pfet_01v8     0.42 1    VPG    EN     VDDA
+}
+set CASCODES {
+    MKC   pfet_01v8_lvt 4    1    IBCMP  VPC    NXK
+    MVC   pfet_01v8_lvt 4    1    VPTAT  VPC    NXV
+    MRC   pfet_01v8_lvt 4    1    IREF   VPC    NXR
     MPC2  pfet_01v8_lvt 4    1    VPG    VPC    NX2
+    MPC1  pfet_01v8_lvt 4    1    NG     VPC    NX1
+    MPC3  pfet_01v8_lvt 4    1    VNC    VPC    NX3
+}
+set PULLUP {
     MS1   pfet_01v8_lvt 0.42 20   STARTB VPG    VDDA
 }
 # MIM capacitors: name, W, L, top plate
@@ -114,13 +128,14 @@ set MIMS {
 # Channel tracks from the top. The mirror's nets sit highest, so that of the drops from below
 # only those of the gate lines can meet its trunks, and the resistors' and pair's nets
 # lowest, below every net of the pfet row above them. VPG has no other gate line beside it,
-# and STARTB runs between two nets that stay still during start-up. RST and RSTB run between
-# EN and ENB, which stay still during a conversion, because their edges at the start of the ramp
-# put charge on IREF and RAMP. RAMP runs last, between the VSSA track and a VSSA shield, away
-# from the gate lines. A track named NET.suffix is a second track of NET.
+# and STARTB runs between RST and EN, which stay still during start-up. RST and RSTB run
+# between ENB and STARTB, which stay still during a conversion, because their edges at the start
+# of the ramp put charge on IREF and RAMP. RAMP runs between the VSSA track and a VSSA shield,
+# away from the gate lines. VSSA.kelvin is the pair's and R_B1's own return, joined to VSSA only at the
+# port. A track named NET.suffix is a second track of NET.
 set TRACKS {
-    VDDA NX1 NX2 NX3 NXV NXR NXK VPG PB VPC IB VCG NSE NKE IBCMP IREF ENB RSTB RST EN VG1
-    VHALF VNC NB STARTB RBOT NG ND2 VPTAT VX NR VSSA.shield RAMP VSSA
+    NX1 NX2 NX3 NXV NXR NXK VPG PB VPC IB VCG NSE NKE IBCMP IREF ENB RSTB RST STARTB EN VG1
+    VHALF VNC RBOT NG ND2 VPTAT VX NR VSSA.shield RAMP VSSA VSSA.kelvin
 }
 set PORTS {VDDA VSSA EN ENB RST RAMP VPTAT VHALF IBCMP VX VG1}
 
@@ -136,26 +151,57 @@ set MIRROR_PITCH_Y [expr {$MIRROR_W + 1.2}]
 set TRACK_PITCH 0.7
 set DEVICE_SLOT 2.6
 set DEVICE_GAP 0.6
-set MIRROR_GAP 1.0                                 ;# from the pfet row to the mirror's first tap strip
 
 # HELPERS
 source [file join [file dirname [info script]] common.tcl]
 
 # A row of single devices from x on, their channels aligned on one edge: the bottom edge
-# with gate contacts up, or the top edge with gate contacts down. Returns the pins of each
-# device with its nets, and the right end of the row.
-proc device_row {devices x edge side} {
+# with gate contacts up, or the top edge with gate contacts down. A device that would reach
+# into one of the blocked spans, left free for trunks, moves on past it. Returns the pins of
+# each device with its nets, and the right end of the row.
+proc device_row {devices x edge side {blocked {}} {draw 1}} {
     global DEVICE_SLOT DEVICE_GAP
     set pins {}
     foreach {name model w l drain gate source} $devices {
+        set width [expr {max($l + 2 * $DEVICE_GAP + ($l < 0.9 ? 1.1 : 0.3), $DEVICE_SLOT)}]
+        foreach span $blocked {
+            lassign $span low high
+            if {$x < $high && $x + $width > $low} {set x $high}
+        }
         set centre [expr {$x + $l / 2.0 + $DEVICE_GAP}]
         set y [expr {$side eq "top" ? $edge + $w / 2.0 : $edge - $w / 2.0}]
-        set device [mos $model $w $l $centre $y $side]
+        if {$draw} {
+            set device [mos $model $w $l $centre $y $side]
+        } else {
+            set reach [expr {$l / 2.0 + 0.145}]
+            set gate_y [expr {$y + ($side eq "top" ? 1 : -1) * ($w / 2.0 + [gate_reach $model])}]
+            set gate_x [expr {$l < 0.9 ? $centre + $reach + 0.65 : $centre}]
+            set device [dict create D [list [expr {$centre - $reach}] $y] S [list [expr {$centre + $reach}] $y] \
+                G [list $gate_x $gate_y]]
+        }
         lappend pins [list $device $drain $gate $source]
         set right [expr {$l < 0.9 ? [lindex [dict get $device G] 0] + 0.2 : $centre + $l / 2.0 + 0.3}]
         set x [expr {max($right + $DEVICE_GAP, $x + $DEVICE_SLOT)}]
     }
     return [list $pins $x]
+}
+
+# A row placed at the first x from start on, in steps of 0.2 um, where none of its drops meets
+# a drop already drawn
+proc clear_row {devices x edge side blocked rail} {
+    for {set step 0} {$step < 40} {incr step} {
+        set start [expr {$x + 0.2 * $step}]
+        set clear 1
+        foreach entry [lindex [device_row $devices $start $edge $side $blocked 0] 0] {
+            lassign $entry pins drain gate source
+            foreach {pin net} [list D $drain S $source G $gate] {
+                lassign [dict get $pins $pin] px py
+                if {$net ne $rail && ![drop_clear $net $px $py]} {set clear 0}
+            }
+        }
+        if {$clear} {return [device_row $devices $start $edge $side $blocked]}
+    }
+    error "no place for the row from $x on"
 }
 
 # CHANNEL
@@ -186,24 +232,53 @@ proc reach {net x} {
     }
 }
 
+# Two drops closer than the metal2 pitch of 0.6 um must not overlap
+proc drop_clear {track x y} {
+    global DROPS
+    set net [track_net $track]
+    set target [track_y $track]
+    set low [expr {min($y, $target)}]
+    set high [expr {max($y, $target)}]
+    foreach other $DROPS {
+        lassign $other other_net other_x other_low other_high
+        if {$other_net ne $net && abs($other_x - $x) < 0.595 && $other_low < $high + 0.3 && $low < $other_high + 0.3} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc drop {track x y {from m1}} {
     global DROPS
     set net [track_net $track]
     set target [track_y $track]
     set low [expr {min($y, $target)}]
     set high [expr {max($y, $target)}]
-    # Two drops closer than the metal2 pitch of 0.6 um must not overlap
-    foreach other $DROPS {
-        lassign $other other_net other_x other_low other_high
-        if {$other_net ne $net && abs($other_x - $x) < 0.595 && $other_low < $high + 0.3 && $low < $other_high + 0.3} {
-            error "drop of $net at $x, $y meets the drop of $other_net at $other_x"
-        }
-    }
+    if {![drop_clear $track $x $y]} {error "drop of $net at $x, $y meets another drop"}
     lappend DROPS [list $net $x $low $high]
     if {$from eq "m1"} {via 1 $x $y}
     rect m2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
     via 2 $x $target
+    track_pad $x $target
     reach $track $x
+}
+
+# The via pads stand out of the track, so two close pads on one track are bridged, to leave
+# no notch under 0.3 um between them
+set PADS [dict create]
+proc track_pad {x y} {
+    global PADS
+    dict lappend PADS $y $x
+}
+
+proc bridge_pads {} {
+    global PADS
+    dict for {y list} $PADS {
+        set list [lsort -real $list]
+        foreach x1 [lrange $list 0 end-1] x2 [lrange $list 1 end] {
+            if {$x2 - $x1 < 1.0} {rect m3 [expr {$x1 - 0.2}] [expr {$y - 0.17}] [expr {$x2 + 0.2}] [expr {$y + 0.17}]}
+        }
+    }
 }
 
 proc drop_high {net x y {from m2}} {
@@ -216,6 +291,7 @@ proc drop_high {net x y {from m2}} {
     }
     rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $target
     via 3 $x $target
+    track_pad $x $target
     reach $net $x
 }
 
@@ -229,12 +305,13 @@ proc tracks {left_end} {
     }
 }
 
-# A tap strip of the kind's diffusion from the bottom of an array up to the ring, drawn as
+# A tap strip of the kind's diffusion from the far end of an array to the ring, drawn as
 # the kit's subconn_draw draws a tap. Its contacts stop short of the ring's own.
-proc tap_strip {kind x bottom ring_y} {
-    rect ${kind}sc [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] [expr {$ring_y - 0.5}]
-    rect li [expr {$x - 0.085}] [expr {$bottom - 0.08}] [expr {$x + 0.085}] $ring_y
-    rect ${kind}sd [expr {$x - 0.205}] [expr {$bottom - 0.2}] [expr {$x + 0.205}] $ring_y
+proc tap_strip {kind x far ring_y} {
+    set toward [expr {$ring_y > $far ? 1 : -1}]
+    rect ${kind}sc [expr {$x - 0.085}] $far [expr {$x + 0.085}] [expr {$ring_y - 0.5 * $toward}]
+    rect li [expr {$x - 0.085}] [expr {$far - 0.08 * $toward}] [expr {$x + 0.085}] $ring_y
+    rect ${kind}sd [expr {$x - 0.205}] [expr {$far - 0.2 * $toward}] [expr {$x + 0.205}] $ring_y
 }
 
 # UNIT DEVICES
@@ -325,10 +402,11 @@ proc even_trunks {reach trunks columns x0 pitch_x bottom top} {
 proc unit_array {draw map legend halves x0 y0 pitch_x pitch_y trunks dummy_net ring_y} {
     set rows [llength $map]
     set columns [expr {$halves * [string length [lindex $map 0]]}]
-    # Tap strips between the columns, up to the ring, for the latch-up distance
+    # Tap strips between the columns, out to the ring, for the latch-up distance
+    set far [expr {$ring_y > $y0 ? $y0 - $pitch_y / 2.0 + 0.6 : $y0 + ($rows + 1.5) * $pitch_y - 0.6}]
     for {set column -1} {$column <= $columns + 1} {incr column} {
         set x [expr {$x0 + ($column + 0.5) * $pitch_x}]
-        tap_strip [expr {$dummy_net eq "VDDA" ? "n" : "p"}] $x [expr {$y0 - $pitch_y / 2.0 + 0.6}] $ring_y
+        tap_strip [expr {$dummy_net eq "VDDA" ? "n" : "p"}] $x $far $ring_y
     }
     set reach [dict create]
     set vias [dict create]
@@ -364,15 +442,66 @@ proc unit_array {draw map legend halves x0 y0 pitch_x pitch_y trunks dummy_net r
     return $reach
 }
 
-# Trunks of an array drop into the channel from their near end
-proc drop_trunks {reach} {
+# Trunks of an array drop into the channel from their near end. A net may be sent to another
+# track, or to the ring at an edge of the array instead (VDDA to the top of the nwell ring).
+proc drop_trunks {reach {tracks {}} {ring_net ""} {ring_y 0}} {
     global TRACK_TOP
     dict for {key span} $reach {
         lassign $key net x
         lassign $span low high
+        if {$net eq $ring_net} {
+            set end [expr {$ring_y > $high ? $high : $low}]
+            rect m2 [expr {$x - 0.13}] [expr {min($low, $ring_y)}] [expr {$x + 0.13}] [expr {max($high, $ring_y)}]
+            via 1 $x $ring_y
+            continue
+        }
         rect m2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
-        drop $net $x [expr {$low > $TRACK_TOP ? $low : $high}] m2
+        set track [expr {[dict exists $tracks $net] ? [dict get $tracks $net] : $net}]
+        drop $track $x [expr {$low > $TRACK_TOP ? $low : $high}] m2
     }
+}
+
+# A long nfet with a short gate tab on one side, as the mirror's
+proc tabbed_nfet {w l x y side} {
+    mos_place nfet_01v8 $w $l $x $y none
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set edge [expr {$y + $sign * $w / 2.0}]
+    rect poly [expr {$x + 0.55}] $edge [expr {$x + 3.65}] [expr {$edge + $sign * 0.485}]
+    foreach layer {polycont viali} {
+        rect $layer [expr {$x + 0.6}] [expr {$edge + $sign * 0.235}] [expr {$x + 3.6}] [expr {$edge + $sign * 0.405}]
+    }
+    rect li [expr {$x + 0.52}] [expr {$edge + $sign * 0.235}] [expr {$x + 3.68}] [expr {$edge + $sign * 0.405}]
+    rect m1 [expr {$x + 0.54}] [expr {$edge + $sign * 0.205}] [expr {$x + 3.66}] [expr {$edge + $sign * 0.435}]
+    set reach [expr {$l / 2.0 + 0.145}]
+    return [dict create D [list [expr {$x - $reach}] $y] S [list [expr {$x + $reach}] $y] \
+        G [list [expr {$x + 2.1}] [expr {$edge + $sign * 0.32}]]]
+}
+
+# Single devices: rail nets by metal1, the rest by drops
+proc wire_device {entry rail_net rail_y} {
+    lassign $entry pins drain gate source
+    foreach {pin net} [list D $drain S $source G $gate] {
+        lassign [dict get $pins $pin] x y
+        if {$net eq $rail_net} {
+            rect m1 [expr {$x - 0.115}] $rail_y [expr {$x + 0.115}] $y
+        } else {
+            drop $net $x $y
+        }
+    }
+}
+
+proc reversed {devices} {
+    set result {}
+    for {set index [expr {[llength $devices] - 7}]} {$index >= 0} {incr index -7} {
+        lappend result {*}[lrange $devices $index [expr {$index + 6}]]
+    }
+    return $result
+}
+
+proc tallest {devices} {
+    set height 0
+    foreach {name model w l drain gate source} $devices {set height [expr {max($height, $w)}]}
+    return $height
 }
 
 # START
@@ -381,10 +510,11 @@ snap internal
 set CELLS [dict create]
 
 # HEIGHTS
-# The resistor units set the height of the substrate ring, the channel sits on top of it
-# and the nwell, as high as the mirror array, on top of the channel. The generator draws a unit 0.16 um short of its
-# length, plus a 2.13 um contact head at each end. Each string has a link track at each end,
-# and the two string ends that fall at the bottom have a lead track each below the links.
+# The resistor units set the height of the substrate ring, the channel sits on top of it and
+# the nwell, with the pfet row under the mirror array, on top of the channel. The generator
+# draws a unit 0.16 um short of its length, plus a 2.13 um contact head at each end. Each
+# string has a link track at each end, and the two string ends that fall at the bottom have a
+# lead track each below the links.
 set link_index {a 0 b 1 U 2 L 3 X 4}
 set links [dict size $link_index]
 set leads 2
@@ -398,8 +528,15 @@ set CHANNEL_BOTTOM [expr {$RING_TOP + 1.6}]
 set TRACK_TOP [expr {$CHANNEL_BOTTOM + ([llength $TRACKS] - 1) * $TRACK_PITCH}]
 set NWELL_BOTTOM [expr {$TRACK_TOP + 1.6}]
 set mirror_rows [llength $MIRROR_MAP]
-set mirror_y0 [expr {$NWELL_BOTTOM + 1.5 + $MIRROR_W / 2.0}]
+set mirror_y0 [expr {$NWELL_BOTTOM + 7.2}]
 set NWELL_TOP [expr {$mirror_y0 + ($mirror_rows + 1) * $MIRROR_PITCH_Y + $MIRROR_W / 2.0 + 0.5 + 1.2}]
+
+# WIDTH
+# The mirror array with its dummy columns sets the width of both rings
+set mirror_columns [expr {2 * [string length [lindex $MIRROR_MAP 0]]}]
+set mirror_x0 [expr {$RING_LEFT + 1.0 + $MIRROR_PITCH_X / 2.0}]
+set NWELL_RIGHT [expr {$mirror_x0 + ($mirror_columns + 1.5) * $MIRROR_PITCH_X + 1.0}]
+set RING_RIGHT $NWELL_RIGHT
 
 # RESISTOR ARRAY
 # R_B1, R_PTAT and R_B2 interleaved in one row with dummies at both ends. Each string runs
@@ -477,8 +614,8 @@ proc res_string {name units side first last} {
 set upper [dict get $strings U]
 set lower [lreverse [dict get $strings L]]
 set tap_side [expr {[llength $upper] % 2 ? "bottom" : "top"}]
-res_string a [dict get $strings a] top NR VSSA
-res_string b [dict get $strings b] top NR VSSA
+res_string a [dict get $strings a] top NR VSSA.kelvin
+res_string b [dict get $strings b] top NR VSSA.kelvin
 res_string U $upper top VPTAT ""
 res_string L $lower $tap_side "" VSSA
 res_string X [dict get $strings X] top VX RBOT
@@ -493,108 +630,168 @@ if {$tap_side eq "top"} {
     res_lead VHALF [lindex $upper end]
 }
 
-# NFET ROW
-# Top-aligned under the ring right of the resistors, gates down, sources on VSSA straight up
-# to the ring, which is near enough to tap every nfet
-lassign [device_row $NFETS [expr {$res_right + 2.0}] [expr {$RING_TOP - 1.2}] bottom] nfet_pins nfet_right
-
-# MIM CAPACITORS
-# Under the nfet row. The top plate is reached on metal4 over the capacitor, the bottom
-# plate through the generator's own metal4 strip on the right. The generator puts the
-# plate 0.73 um left of the cell origin and that strip 0.67 um right of the plate.
-set tallest 0
-foreach {name model w l drain gate source} $NFETS {set tallest [expr {max($tallest, $w)}]}
-set cap_x [expr {$res_right + 3.0}]
-set cap_top [expr {$RING_TOP - 1.2 - $tallest - 2.0}]
-set mim_drops {}
-foreach {name w l net} $MIMS {
-    set cap_y [expr {$cap_top - $l / 2.0}]
-    set x [expr {$cap_x + $w / 2.0 + 0.73}]
-    place cap_mim_m3_1 $x $cap_y [list w $w l $l]
-    lappend mim_drops [list $net [expr {$x - 0.73}] $cap_y]
-    lappend mim_drops [list VSSA [expr {$x + $w / 2.0 + 0.67}] $cap_y]
-    set cap_x [expr {$cap_x + $w + 4.0}]
-}
-
 # PTAT PAIR
+# In the bottom corner right of the resistors, its tap strips down to the ring. The pair's
+# sources return on VSSA.kelvin, the dummy columns to the ring.
 set PAIR_TRUNKS {ND2 -1.5 NG -0.9 NR 0.9 VSSA 1.5}
 set pair_rows [llength $PAIR_MAP]
 set pair_columns [string length [lindex $PAIR_MAP 0]]
-set pair_x0 [expr {$nfet_right + 1.0 + $PAIR_PITCH_X / 2.0}]
-set pair_top_y [expr {$RING_TOP - 1.5 - $PAIR_W / 2.0 - 0.44}]
-set pair_y0 [expr {$pair_top_y - ($pair_rows + 1) * $PAIR_PITCH_Y}]
+set pair_x0 [expr {$res_right + 3.0 + $PAIR_PITCH_X / 2.0}]
+set pair_y0 [expr {$RING_BOTTOM + 4.0}]
 set pair_reach [unit_array pair_device $PAIR_MAP $PAIR_LEGEND 1 $pair_x0 $pair_y0 \
-    $PAIR_PITCH_X $PAIR_PITCH_Y $PAIR_TRUNKS VSSA $RING_TOP]
-set RING_RIGHT [expr {$pair_x0 + ($pair_columns + 1.5) * $PAIR_PITCH_X + 1.0}]
+    $PAIR_PITCH_X $PAIR_PITCH_Y $PAIR_TRUNKS VSSA $RING_BOTTOM]
+set pair_blocked {}
+set dummy_reach [dict create]
+dict for {key span} $pair_reach {
+    lassign $key net x
+    set column [expr {round(($x - $pair_x0) / $PAIR_PITCH_X) - 1}]
+    if {$column < 0 || $column >= $pair_columns} {
+        dict set dummy_reach $key $span
+        dict unset pair_reach $key
+    }
+}
+for {set column 0} {$column < $pair_columns} {incr column} {
+    set x [expr {$pair_x0 + ($column + 1) * $PAIR_PITCH_X}]
+    lappend pair_blocked [list [expr {$x - 2.1}] [expr {$x + 2.1}]]
+}
+drop_trunks $pair_reach {VSSA VSSA.kelvin}
+drop_trunks $dummy_reach {} VSSA $RING_BOTTOM
 
 # SUBSTRATE RING
 ring psub $RING_LEFT $RING_BOTTOM $RING_RIGHT $RING_TOP
 
-# PFET ROW
-# Bottom-aligned over the ring above the resistors, gates up, sources on VDDA straight down
-# to the ring
-lassign [device_row $PFETS [expr {$RING_LEFT + 1.5}] [expr {$NWELL_BOTTOM + 1.2}] top] pfet_pins pfet_right
+# SWITCH NFETS
+# Top-aligned under their own guard ring, which sits inside the substrate ring and reaches
+# VSSA by its own drop. Gates down, sources up to the guard ring.
+set switch_top [expr {$RING_TOP - 1.4}]
+set switch_left [expr {$res_right + 2.5}]
+lassign [device_row [reversed $SWITCH_NFETS] [expr {$switch_left + 0.3}] [expr {$switch_top - 1.1}] bottom \
+    $pair_blocked] switch_pins switch_right
+set switch_right [expr {$switch_right - 0.1}]
+set switch_bottom [expr {$switch_top - 1.1 - [tallest $SWITCH_NFETS] - 1.4}]
+ring psub $switch_left $switch_bottom $switch_right $switch_top
+foreach entry $switch_pins {wire_device $entry VSSA $switch_top}
+drop VSSA $switch_left $switch_top
+
+# NFET ROW
+# Top-aligned under the ring right of the switches, gates down, sources on VSSA straight up
+# to the ring, which is near enough to tap every nfet
+lassign [device_row $NFETS [expr {$switch_right + 1.0}] [expr {$RING_TOP - 1.2}] bottom $pair_blocked] \
+    nfet_pins nfet_right
+foreach entry $nfet_pins {wire_device $entry VSSA $RING_TOP}
+
+# BIAS STACK
+# MNB_0 over MNB_1 right of the nfet row. Their gate tabs face each other and are joined, MNB_0's
+# drain joins them on metal1 between the two, and MNB_1 is turned so that NB is the right end
+# of both.
+set mnb_x [expr {$nfet_right + 0.6 + $MNB_L / 2.0 + 0.3}]
+set mnb_upper [expr {$RING_TOP - 2.0}]
+set mnb_lower [expr {$mnb_upper - 1.7}]
+set upper [tabbed_nfet $MNB_W $MNB_L $mnb_x $mnb_upper bottom]
+set lower [tabbed_nfet $MNB_W $MNB_L $mnb_x $mnb_lower top]
+set middle [expr {($mnb_upper + $mnb_lower) / 2.0}]
+rect m1 [expr {$mnb_x + 0.54}] [expr {$mnb_lower + 0.455}] [expr {$mnb_x + 3.66}] [expr {$mnb_upper - 0.455}]
+lassign [dict get $upper D] x y
+rect m1 [expr {$x - 0.115}] [expr {$middle - 0.115}] [expr {$x + 0.115}] $y
+rect m1 [expr {$x - 0.115}] [expr {$middle - 0.115}] [expr {$mnb_x + 0.6}] [expr {$middle + 0.115}]
+lassign [dict get $upper S] x y
+rect m1 [expr {$x - 0.115}] $mnb_lower [expr {$x + 0.115}] $y
+drop VNC [expr {$mnb_x + 2.1}] $middle
+lassign [dict get $lower D] x y
+drop VSSA $x $y
+
+# MIM CAPACITORS
+# Side by side under the bias stack, so that no plate's metal4 lead crosses the other. The top
+# plate is reached on metal4 over the capacitor, the bottom plate through the generator's own
+# metal4 strip on the right. The generator puts the plate 0.73 um left of the cell origin and
+# that strip 0.67 um right of the plate.
+set cap_top [expr {$mnb_lower - 3.0}]
+set cap_x [expr {$nfet_right + 1.0}]
+foreach {name w l net} $MIMS {
+    set cap_y [expr {$cap_top - $l / 2.0}]
+    set x [expr {$cap_x + $w / 2.0 + 0.73}]
+    place cap_mim_m3_1 $x $cap_y [list w $w l $l]
+    drop_high $net [expr {$x - 0.73}] $cap_y m4
+    drop_high VSSA [expr {$x + $w / 2.0 + 0.67}] $cap_y m4
+    set cap_x [expr {$cap_x + $w + 4.0}]
+}
 
 # PMOS MIRROR ARRAY
-# Over the nfet row and the pair. The gate trunks sit under the gate tabs, with no two gate
-# lines side by side.
-set MIRROR_TRUNKS {NX1 -3.3 NX2 -2.7 NX3 -2.1 NXV -1.5 NXR -0.9 IB -0.3 NXK 0.3 VPG 0.9 PB 1.5 VCG 2.1 VDDA 2.7 VPC 3.3}
-set mirror_columns [expr {2 * [string length [lindex $MIRROR_MAP 0]]}]
-set mirror_x0 [expr {$pfet_right + $MIRROR_GAP + $MIRROR_PITCH_X / 2.0}]
+# The gate trunks sit under the gate tabs, with no two gate lines side by side. VDDA goes up
+# to the top of the ring, the other trunks down through the pfet row into the channel.
+# VPG lies between IB and PB, which are floating lines in most columns
+set MIRROR_TRUNKS {NX1 -3.3 NX2 -2.7 NX3 -2.1 NXV -1.5 NXR -0.9 NXK -0.3 IB 0.3 VPG 0.9 PB 1.5 VCG 2.1 VDDA 2.7 VPC 3.3}
 set mirror_reach [unit_array mirror_device $MIRROR_MAP $MIRROR_LEGEND 2 $mirror_x0 $mirror_y0 \
     $MIRROR_PITCH_X $MIRROR_PITCH_Y $MIRROR_TRUNKS VDDA $NWELL_TOP]
 set mirror_reach [even_trunks $mirror_reach $MIRROR_TRUNKS $mirror_columns $mirror_x0 $MIRROR_PITCH_X \
     [expr {$mirror_y0 - 0.8}] [expr {$mirror_y0 + ($mirror_rows + 1) * $MIRROR_PITCH_Y + 0.7}]]
-set NWELL_RIGHT [expr {$mirror_x0 + ($mirror_columns + 1.5) * $MIRROR_PITCH_X + 1.0}]
+drop_trunks $mirror_reach {} VDDA $NWELL_TOP
+
+# Spans of the pfet row that the trunks cross
+set mirror_blocked {}
+dict for {key span} $mirror_reach {
+    lassign $key net x
+    if {$net ne "VDDA"} {lappend mirror_blocked [list [expr {$x - 0.75}] [expr {$x + 0.75}]]}
+}
+set mirror_blocked [lsort -real -index 0 $mirror_blocked]
 
 # NWELL RING
 ring nwell $RING_LEFT $NWELL_BOTTOM $NWELL_RIGHT $NWELL_TOP
 
-# WIRING
-# Trunks of both arrays
-drop_trunks $mirror_reach
-drop_trunks $pair_reach
-
-# Single devices: rail nets by metal1, the rest by drops
-proc wire_device {entry rail_net rail_y} {
-    lassign $entry pins drain gate source
-    foreach {pin net} [list D $drain S $source G $gate] {
-        lassign [dict get $pins $pin] x y
-        if {$net eq $rail_net} {
-            rect m1 [expr {$x - 0.115}] $rail_y [expr {$x + 0.115}] $y
-        } else {
-            drop $net $x $y
-        }
-    }
-}
-foreach entry $nfet_pins {wire_device $entry VSSA $RING_TOP}
-foreach entry $pfet_pins {wire_device $entry VDDA $NWELL_BOTTOM}
-
-# Capacitor plates over the other wiring on metal4
-foreach entry $mim_drops {
-    lassign $entry net x y
-    drop_high $net $x $y m4
+# PFET ROW
+# Bottom-aligned over the ring under the mirror, gates up, sources on VDDA straight down to
+# the ring. The switches are bottom-aligned over guard rings of their own, which metal1 straps
+# join to the nwell ring. The groups take the gaps between the mirror's trunks: the switches
+# on the gate lines the first, the cascodes the one left of the fourth column, the start-up
+# devices the one over MND3, MS2 and CS, and MS1 the last.
+proc gap_after {column} {
+    global mirror_x0 MIRROR_PITCH_X
+    return [expr {$mirror_x0 + ($column + 1) * $MIRROR_PITCH_X + 4.1}]
 }
 
-# Rings to their tracks. The shield is tied at both ends, the right one just past RAMP's last drop.
+proc guarded_pfets {devices x} {
+    global NWELL_BOTTOM mirror_blocked
+    set bottom [expr {$NWELL_BOTTOM + 1.0}]
+    lassign [clear_row $devices [expr {$x + 0.3}] [expr {$bottom + 1.1}] top $mirror_blocked VDDA] pins right
+    set right [expr {$right - 0.1}]
+    ring nwell $x $bottom $right [expr {$bottom + 1.1 + [tallest $devices] + 1.4}]
+    foreach entry $pins {wire_device $entry VDDA $bottom}
+    rect m1 [expr {$x + 0.5}] $NWELL_BOTTOM [expr {$x + 1.0}] $bottom
+    return $right
+}
+
+set pfet_edge [expr {$NWELL_BOTTOM + 1.2}]
+guarded_pfets $SWITCH_PFETS [expr {$RING_LEFT + 1.5}]
+set cascode_x [expr {$mirror_x0 + 4 * $MIRROR_PITCH_X - 4.2 - 6 * $DEVICE_SLOT}]
+set starter_x [expr {[guarded_pfets $START_SWITCHES [gap_after 4]] + 0.8}]
+foreach {group x} [list $CASCODES $cascode_x $STARTERS $starter_x $PULLUP [gap_after 5]] {
+    lassign [clear_row $group $x $pfet_edge top $mirror_blocked VDDA] pins pfet_right
+    foreach entry $pins {wire_device $entry VDDA $NWELL_BOTTOM}
+}
+if {$pfet_right > $NWELL_RIGHT - 1.0} {error "the pfet row runs into the ring"}
+
+# RINGS TO THEIR TRACKS
+# The shield is tied at both ends, the right one just past RAMP's last drop
 foreach x [list [expr {$RING_LEFT + 1.0}] [expr {$RING_RIGHT - 1.0}]] {
     drop VSSA $x $RING_TOP
 }
 drop VSSA.shield [expr {$RING_LEFT + 1.0}] $RING_TOP
 set shield_x [expr {[lindex [dict get $SPAN RAMP] 1] + 0.6}]
 while {[catch {drop VSSA.shield $shield_x $RING_TOP}]} {set shield_x [expr {$shield_x + 0.1}]}
-foreach x [list [expr {$RING_LEFT + 1.0}] [expr {$NWELL_RIGHT - 1.0}]] {
-    drop VDDA $x $NWELL_BOTTOM
-}
 
 tracks 0.5
+bridge_pads
 
 # PORTS
+# Signals on their tracks at the left edge. VSSA is where its track and VSSA.kelvin meet, so
+# that the pair's return shares no metal with the other currents.
+set kelvin_y [track_y VSSA.kelvin]
+rect m3 0.25 $kelvin_y 0.75 [track_y VSSA]
 set index 1
 foreach net $PORTS {
     switch $net {
         VDDA {set x $RING_LEFT; set y [expr {($NWELL_BOTTOM + $NWELL_TOP) / 2.0}]; set layer m1}
-        VSSA {set x $RING_LEFT; set y [expr {($RING_BOTTOM + $RING_TOP) / 2.0}]; set layer m1}
+        VSSA {set x 0.5; set y [expr {($kelvin_y + [track_y VSSA]) / 2.0}]; set layer m3}
         default {set x 0.5; set y [track_y $net]; set layer m3}
     }
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
