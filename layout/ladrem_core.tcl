@@ -187,16 +187,17 @@ proc device_row {devices x edge side {blocked {}} {draw 1}} {
 }
 
 # A row placed at the first x from start on, in steps of 0.2 um, where none of its drops meets
-# a drop already drawn
-proc clear_row {devices x edge side blocked rail} {
+# a drop already drawn and it ends before the limit. Nets in rails take no drop.
+proc clear_row {devices x edge side blocked rails {limit 1e9}} {
     for {set step 0} {$step < 40} {incr step} {
         set start [expr {$x + 0.2 * $step}]
-        set clear 1
-        foreach entry [lindex [device_row $devices $start $edge $side $blocked 0] 0] {
+        lassign [device_row $devices $start $edge $side $blocked 0] trial right
+        set clear [expr {$right <= $limit}]
+        foreach entry $trial {
             lassign $entry pins drain gate source
             foreach {pin net} [list D $drain S $source G $gate] {
                 lassign [dict get $pins $pin] px py
-                if {$net ne $rail && ![drop_clear $net $px $py]} {set clear 0}
+                if {$net ni $rails && ![drop_clear $net $px $py]} {set clear 0}
             }
         }
         if {$clear} {return [device_row $devices $start $edge $side $blocked]}
@@ -481,6 +482,7 @@ proc tabbed_nfet {w l x y side} {
 proc wire_device {entry rail_net rail_y} {
     lassign $entry pins drain gate source
     foreach {pin net} [list D $drain S $source G $gate] {
+        if {![dict exists $pins $pin]} continue
         lassign [dict get $pins $pin] x y
         if {$net eq $rail_net} {
             rect m1 [expr {$x - 0.115}] $rail_y [expr {$x + 0.115}] $y
@@ -764,11 +766,30 @@ set pfet_edge [expr {$NWELL_BOTTOM + 1.2}]
 guarded_pfets $SWITCH_PFETS [expr {$RING_LEFT + 1.5}]
 set cascode_x [expr {$mirror_x0 + 4 * $MIRROR_PITCH_X - 4.2 - 6 * $DEVICE_SLOT}]
 set starter_x [expr {[guarded_pfets $START_SWITCHES [gap_after 4]] + 0.8}]
-foreach {group x} [list $CASCODES $cascode_x $STARTERS $starter_x $PULLUP [gap_after 5]] {
-    lassign [clear_row $group $x $pfet_edge top $mirror_blocked VDDA] pins pfet_right
-    foreach entry $pins {wire_device $entry VDDA $NWELL_BOTTOM}
+set starter_end [expr {[gap_after 5] - 3.4}]
+foreach {group x rails limit} [list $CASCODES $cascode_x VDDA $starter_x $STARTERS $starter_x {VDDA STARTB} \
+        $starter_end $PULLUP [gap_after 5] VDDA [expr {$NWELL_RIGHT - 1.0}]] {
+    lassign [clear_row $group $x $pfet_edge top $mirror_blocked $rails $limit] pins pfet_right
+    dict set row_pins $group $pins
 }
-if {$pfet_right > $NWELL_RIGHT - 1.0} {error "the pfet row runs into the ring"}
+foreach entry [dict get $row_pins $CASCODES] {wire_device $entry VDDA $NWELL_BOTTOM}
+foreach entry [dict get $row_pins $PULLUP] {wire_device $entry VDDA $NWELL_BOTTOM}
+
+# STARTB is the most sensitive net of the start-up, and a drop of its own beside each drop of
+# NSE, NG, VNC and IB coupled it to all of them. The starters' gates are joined instead by a
+# metal1 bar to MS1's drain, whose drop is STARTB's only one in the row.
+lassign [dict get [lindex [dict get $row_pins $PULLUP] 0 0] D] bar_end drain_y
+set bar_y [lindex [dict get [lindex [dict get $row_pins $STARTERS] 0 0] G] 1]
+set bar_start $bar_end
+foreach entry [dict get $row_pins $STARTERS] {
+    lassign $entry pins drain gate source
+    set bar_start [expr {min($bar_start, [lindex [dict get $pins G] 0])}]
+    wire_device [list [dict remove $pins G] $drain $gate $source] VDDA $NWELL_BOTTOM
+}
+set jog [expr {$bar_end - 0.45}]                   ;# clear of MS1's own gate strip
+rect m1 [expr {$bar_start - 0.115}] [expr {$bar_y - 0.115}] [expr {$jog + 0.115}] [expr {$bar_y + 0.115}]
+rect m1 [expr {$jog - 0.115}] [expr {$drain_y - 0.115}] [expr {$jog + 0.115}] $bar_y
+rect m1 [expr {$jog - 0.115}] [expr {$drain_y - 0.115}] $bar_end [expr {$drain_y + 0.115}]
 
 # RINGS TO THEIR TRACKS
 # The shield is tied at both ends, the right one just past RAMP's last drop
