@@ -128,13 +128,14 @@ set MIMS {
 # Channel tracks from the top. The mirror's nets sit highest, so that of the drops from below
 # only those of the gate lines can meet its trunks, and the resistors' and pair's nets
 # lowest, below every net of the pfet row above them. VPG has no other gate line beside it,
-# and STARTB runs between RST and EN, which stay still during start-up. RST and RSTB run
-# between ENB and STARTB, which stay still during a conversion, because their edges at the start
-# of the ramp put charge on IREF and RAMP. RAMP runs between the VSSA track and a VSSA shield,
+# and STARTB runs between two VSSA shields: any coupling to a net that moves during start-up,
+# VDDA included, ends the start-up kick early, while capacitance to VSSA prolongs it. RST and
+# RSTB run between ENB and STARTB, which stay still during a conversion, because their edges at
+# the start of the ramp put charge on IREF and RAMP. RAMP runs between the VSSA track and a VSSA shield,
 # away from the gate lines. VSSA.kelvin is the pair's and R_B1's own return, joined to VSSA only at the
 # port. A track named NET.suffix is a second track of NET.
 set TRACKS {
-    NX1 NX2 NX3 NXV NXR NXK VPG PB VPC IB VCG NSE NKE IBCMP IREF ENB RSTB RST STARTB EN VG1
+    NX1 NX2 NX3 NXV NXR NXK VPG PB VPC IB VCG NSE NKE IBCMP IREF ENB RSTB RST VSSA.over STARTB VSSA.under EN VG1
     VHALF VNC RBOT NG ND2 VPTAT VX NR VSSA.shield RAMP VSSA VSSA.kelvin
 }
 set PORTS {VDDA VSSA EN ENB RST RAMP VPTAT VHALF IBCMP VX VG1}
@@ -186,11 +187,12 @@ proc device_row {devices x edge side {blocked {}} {draw 1}} {
     return [list $pins $x]
 }
 
-# A row placed at the first x from start on, in steps of 0.2 um, where none of its drops meets
-# a drop already drawn and it ends before the limit. Nets in rails take no drop.
-proc clear_row {devices x edge side blocked rails {limit 1e9}} {
+# A row placed at the first x from start on, in steps of 0.2 um (to the left for a negative
+# step), where none of its drops meets a drop already drawn and it ends before the limit. Nets
+# in rails take no drop.
+proc clear_row {devices x edge side blocked rails {limit 1e9} {step_size 0.2}} {
     for {set step 0} {$step < 40} {incr step} {
-        set start [expr {$x + 0.2 * $step}]
+        set start [expr {$x + $step_size * $step}]
         lassign [device_row $devices $start $edge $side $blocked 0] trial right
         set clear [expr {$right <= $limit}]
         foreach entry $trial {
@@ -633,13 +635,14 @@ if {$tap_side eq "top"} {
 }
 
 # PTAT PAIR
-# In the bottom corner right of the resistors, its tap strips down to the ring. The pair's
-# sources return on VSSA.kelvin, the dummy columns to the ring.
+# Right of the resistors, as high as the nfet row above it allows, which keeps the gate line
+# short. Its tap strips run down to the ring. The pair's sources return on VSSA.kelvin, the
+# dummy columns to the ring.
 set PAIR_TRUNKS {ND2 -1.5 NG -0.9 NR 0.9 VSSA 1.5}
 set pair_rows [llength $PAIR_MAP]
 set pair_columns [string length [lindex $PAIR_MAP 0]]
 set pair_x0 [expr {$res_right + 3.0 + $PAIR_PITCH_X / 2.0}]
-set pair_y0 [expr {$RING_BOTTOM + 4.0}]
+set pair_y0 [expr {$RING_TOP - 17.7 - ($pair_rows + 1) * $PAIR_PITCH_Y}]
 set pair_reach [unit_array pair_device $PAIR_MAP $PAIR_LEGEND 1 $pair_x0 $pair_y0 \
     $PAIR_PITCH_X $PAIR_PITCH_Y $PAIR_TRUNKS VSSA $RING_BOTTOM]
 set pair_blocked {}
@@ -765,11 +768,13 @@ proc guarded_pfets {devices x} {
 set pfet_edge [expr {$NWELL_BOTTOM + 1.2}]
 guarded_pfets $SWITCH_PFETS [expr {$RING_LEFT + 1.5}]
 set cascode_x [expr {$mirror_x0 + 4 * $MIRROR_PITCH_X - 4.2 - 6 * $DEVICE_SLOT}]
-set starter_x [expr {[guarded_pfets $START_SWITCHES [gap_after 4]] + 0.8}]
+guarded_pfets $START_SWITCHES [gap_after 4]
 set starter_end [expr {[gap_after 5] - 3.4}]
-foreach {group x rails limit} [list $CASCODES $cascode_x VDDA $starter_x $STARTERS $starter_x {VDDA STARTB} \
-        $starter_end $PULLUP [gap_after 5] VDDA [expr {$NWELL_RIGHT - 1.0}]] {
-    lassign [clear_row $group $x $pfet_edge top $mirror_blocked $rails $limit] pins pfet_right
+set starter_x [expr {$starter_end - 3 * $DEVICE_SLOT - 0.1}]
+foreach {group x rails limit step} [list $CASCODES $cascode_x VDDA $starter_x 0.2 \
+        $STARTERS $starter_x {VDDA STARTB} $starter_end -0.2 \
+        $PULLUP [gap_after 5] VDDA [expr {$NWELL_RIGHT - 1.0}] 0.2] {
+    lassign [clear_row $group $x $pfet_edge top $mirror_blocked $rails $limit $step] pins pfet_right
     dict set row_pins $group $pins
 }
 foreach entry [dict get $row_pins $CASCODES] {wire_device $entry VDDA $NWELL_BOTTOM}
@@ -777,7 +782,8 @@ foreach entry [dict get $row_pins $PULLUP] {wire_device $entry VDDA $NWELL_BOTTO
 
 # STARTB is the most sensitive net of the start-up, and a drop of its own beside each drop of
 # NSE, NG, VNC and IB coupled it to all of them. The starters' gates are joined instead by a
-# metal1 bar to MS1's drain, whose drop is STARTB's only one in the row.
+# metal1 bar to MS1's drain, whose drop is STARTB's only one in the row. The starters sit at
+# the right end of their gap, which keeps the bar over the nwell short.
 lassign [dict get [lindex [dict get $row_pins $PULLUP] 0 0] D] bar_end drain_y
 set bar_y [lindex [dict get [lindex [dict get $row_pins $STARTERS] 0 0] G] 1]
 set bar_start $bar_end
@@ -799,6 +805,14 @@ foreach x [list [expr {$RING_LEFT + 1.0}] [expr {$RING_RIGHT - 1.0}]] {
 drop VSSA.shield [expr {$RING_LEFT + 1.0}] $RING_TOP
 set shield_x [expr {[lindex [dict get $SPAN RAMP] 1] + 0.6}]
 while {[catch {drop VSSA.shield $shield_x $RING_TOP}]} {set shield_x [expr {$shield_x + 0.1}]}
+
+# STARTB's shields span its track and are tied down to the ring at its left end
+lassign [dict get $SPAN STARTB] low high
+foreach shield {VSSA.over VSSA.under} {
+    set x [expr {$low - 0.6}]
+    while {[catch {drop $shield $x $RING_TOP}]} {set x [expr {$x - 0.1}]}
+    dict set SPAN $shield [list $x $high]
+}
 
 tracks 0.5
 bridge_pads
