@@ -127,15 +127,16 @@ set MIMS {
 
 # Channel tracks from the top. The mirror's nets sit highest, so that of the drops from below
 # only those of the gate lines can meet its trunks, and the resistors' and pair's nets
-# lowest, below every net of the pfet row above them. VPG has no other gate line beside it,
-# and STARTB runs between two VSSA shields: any coupling to a net that moves during start-up,
-# VDDA included, ends the start-up kick early, while capacitance to VSSA prolongs it. RST and
+# lowest, below every net of the pfet row above them. VPG has no other gate line beside it, and
+# short tracks (NX3, PB) on either side. STARTB runs between two VSSA shields: any coupling to a
+# net that moves during start-up, VDDA included, ends the start-up kick early, while
+# capacitance to VSSA prolongs it. RST and
 # RSTB run between ENB and STARTB, which stay still during a conversion, because their edges at
 # the start of the ramp put charge on IREF and RAMP. RAMP runs between the VSSA track and a VSSA shield,
 # away from the gate lines. VSSA.kelvin is the pair's and R_B1's own return, joined to VSSA only at the
 # port. A track named NET.suffix is a second track of NET.
 set TRACKS {
-    NX1 NX2 NX3 NXV NXR NXK VPG PB VPC IB VCG NSE NKE IBCMP IREF ENB RSTB RST VSSA.over STARTB VSSA.under EN VG1
+    NX1 NX2 NXV NXR NXK NX3 VPG PB VPC IB VCG NSE NKE IBCMP IREF ENB RSTB RST VSSA.over STARTB VSSA.under EN VG1
     VHALF VNC RBOT NG ND2 VPTAT VX NR VSSA.shield RAMP VSSA VSSA.kelvin
 }
 set PORTS {VDDA VSSA EN ENB RST RAMP VPTAT VHALF IBCMP VX VG1}
@@ -675,6 +676,15 @@ lassign [device_row [reversed $SWITCH_NFETS] [expr {$switch_left + 0.3}] [expr {
 set switch_right [expr {$switch_right - 0.1}]
 set switch_bottom [expr {$switch_top - 1.1 - [tallest $SWITCH_NFETS] - 1.4}]
 ring psub $switch_left $switch_bottom $switch_right $switch_top
+# MND3's gate takes its ENB from MND1's by metal1 under the row, so that STARTB's drop at
+# MND3 runs beside no drop of another net
+lassign [lindex $switch_pins end] mnd3_pins
+lassign [dict get [lindex $switch_pins end-1 0] G] first_x gate_y
+lassign [dict get $mnd3_pins G] last_x
+set bar_y [expr {$gate_y - 0.4}]
+foreach x [list $first_x $last_x] {rect m1 [expr {$x - 0.115}] [expr {$bar_y - 0.115}] [expr {$x + 0.115}] $gate_y}
+rect m1 [expr {$first_x - 0.115}] [expr {$bar_y - 0.115}] [expr {$last_x + 0.115}] [expr {$bar_y + 0.115}]
+lset switch_pins end 0 [dict remove $mnd3_pins G]
 foreach entry $switch_pins {wire_device $entry VSSA $switch_top}
 drop VSSA $switch_left $switch_top
 
