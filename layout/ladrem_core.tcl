@@ -137,7 +137,7 @@ set MIMS {
 # port. A track named NET.suffix is a second track of NET.
 set TRACKS {
     NX1 NX2 NXV NXR NXK NX3 VPG PB VPC IB VCG NSE NKE IBCMP IREF ENB RSTB RST VSSA.over STARTB VSSA.under EN VG1
-    VHALF VNC RBOT NG ND2 VPTAT VX NR VSSA.shield RAMP VSSA VSSA.kelvin
+    VHALF VNC RBOT ND2 VPTAT VX NG NR VSSA.shield RAMP VSSA VSSA.kelvin
 }
 set PORTS {VDDA VSSA EN ENB RST RAMP VPTAT VHALF IBCMP VX VG1}
 
@@ -639,7 +639,9 @@ if {$tap_side eq "top"} {
 # Right of the resistors, as high as the nfet row above it allows, which keeps the gate line
 # short. Its tap strips run down to the ring. The pair's sources return on VSSA.kelvin, the
 # dummy columns to the ring.
-set PAIR_TRUNKS {ND2 -1.5 NG -0.9 NR 0.9 VSSA 1.5}
+# NG and ND2 on opposite sides of the unit: their coupling slows the start-up more than any
+# other of NG's. The drain stubs of MN1 and MN2 are the same length.
+set PAIR_TRUNKS {NR -1.5 ND2 -0.9 NG 0.9 VSSA 1.5}
 set pair_rows [llength $PAIR_MAP]
 set pair_columns [string length [lindex $PAIR_MAP 0]]
 set pair_x0 [expr {$res_right + 3.0 + $PAIR_PITCH_X / 2.0}]
@@ -792,8 +794,9 @@ foreach entry [dict get $row_pins $PULLUP] {wire_device $entry VDDA $NWELL_BOTTO
 
 # STARTB is the most sensitive net of the start-up, and a drop of its own beside each drop of
 # NSE, NG, VNC and IB coupled it to all of them. The starters' gates are joined instead by a
-# metal1 bar to MS1's drain, whose drop is STARTB's only one in the row. The starters sit at
-# the right end of their gap, which keeps the bar over the nwell short.
+# bar to MS1's drain, whose drop is STARTB's only one in the row. The bar is on metal3, as far
+# from the nwell as the channel allows, because STARTB's coupling to VDDA also ends the kick
+# early. The starters sit at the right end of their gap, which keeps the bar short.
 lassign [dict get [lindex [dict get $row_pins $PULLUP] 0 0] D] bar_end drain_y
 set bar_y [lindex [dict get [lindex [dict get $row_pins $STARTERS] 0 0] G] 1]
 set bar_start $bar_end
@@ -803,7 +806,14 @@ foreach entry [dict get $row_pins $STARTERS] {
     wire_device [list [dict remove $pins G] $drain $gate $source] VDDA $NWELL_BOTTOM
 }
 set jog [expr {$bar_end - 0.45}]                   ;# clear of MS1's own gate strip
-rect m1 [expr {$bar_start - 0.115}] [expr {$bar_y - 0.115}] [expr {$jog + 0.115}] [expr {$bar_y + 0.115}]
+foreach entry [dict get $row_pins $STARTERS] {
+    set x [lindex [dict get [lindex $entry 0] G] 0]
+    via 1 $x $bar_y
+    via 2 $x $bar_y
+}
+via 1 $jog $bar_y
+via 2 $jog $bar_y
+rect m3 [expr {$bar_start - 0.2}] [expr {$bar_y - 0.15}] [expr {$jog + 0.2}] [expr {$bar_y + 0.15}]
 rect m1 [expr {$jog - 0.115}] [expr {$drain_y - 0.115}] [expr {$jog + 0.115}] $bar_y
 rect m1 [expr {$jog - 0.115}] [expr {$drain_y - 0.115}] $bar_end [expr {$drain_y + 0.115}]
 
