@@ -356,17 +356,19 @@ proc mirror_stub {contact trunk y} {
 proc mirror_device {x y drain gate source trunks} {
     global MIRROR_W MIRROR_L MIRROR_PITCH_X
     mos_place pfet_01v8_lvt $MIRROR_W $MIRROR_L $x $y none
-    # The gate contact is a short tab under the gate trunks rather than the generator's strip
-    # along the whole gate, which keeps the gate lines' wiring small.
+    # The gate contact is a short tab right under the gate net's own trunk rather than the
+    # generator's strip along the whole gate. No other trunk crosses it, and its poly over the
+    # nwell is small, which keeps VPG's capacitance down. Every tab has the same size.
     set top [expr {$y + $MIRROR_W / 2.0}]
     set gate_y [expr {$top + 0.32}]
-    rect poly [expr {$x + 0.55}] $top [expr {$x + 3.65}] [expr {$top + 0.485}]
-    rect polycont [expr {$x + 0.6}] [expr {$top + 0.235}] [expr {$x + 3.6}] [expr {$top + 0.405}]
-    rect viali [expr {$x + 0.6}] [expr {$top + 0.235}] [expr {$x + 3.6}] [expr {$top + 0.405}]
-    rect li [expr {$x + 0.52}] [expr {$top + 0.235}] [expr {$x + 3.68}] [expr {$top + 0.405}]
-    rect m1 [expr {$x + 0.54}] [expr {$top + 0.205}] [expr {$x + 3.66}] [expr {$top + 0.435}]
+    set xg [expr {$x + [dict get $trunks $gate]}]
+    rect poly [expr {$xg - 0.35}] $top [expr {$xg + 0.35}] [expr {$top + 0.485}]
+    rect polycont [expr {$xg - 0.3}] [expr {$top + 0.235}] [expr {$xg + 0.3}] [expr {$top + 0.405}]
+    rect viali [expr {$xg - 0.3}] [expr {$top + 0.235}] [expr {$xg + 0.3}] [expr {$top + 0.405}]
+    rect li [expr {$xg - 0.38}] [expr {$top + 0.235}] [expr {$xg + 0.38}] [expr {$top + 0.405}]
+    rect m1 [expr {$xg - 0.36}] [expr {$top + 0.205}] [expr {$xg + 0.36}] [expr {$top + 0.435}]
     set edge [expr {$MIRROR_L / 2.0 + 0.145}]
-    set pins [list [list $gate [expr {$x + [dict get $trunks $gate]}] $gate_y]]
+    set pins [list [list $gate $xg $gate_y]]
     if {$drain ne ""} {
         set xd [expr {$x + [dict get $trunks $drain]}]
         lappend pins [list $drain $xd [mirror_stub [expr {$x - $edge}] $xd $y]]
@@ -734,9 +736,9 @@ foreach {name w l net} $MIMS {
 }
 
 # PMOS MIRROR ARRAY
-# The gate trunks sit under the gate tabs, with no two gate lines side by side. VDDA goes up
-# to the top of the ring, the other trunks down through the pfet row into the channel.
-# VPG lies between IB and PB, which are floating lines in most columns
+# The gate trunks sit at the gate tabs' end of the unit, with no two gate lines side by side,
+# and VPG between IB and PB, which are floating lines in most columns. VDDA goes up to the top
+# of the ring, the other trunks down through the pfet row into the channel.
 set MIRROR_TRUNKS {NX1 -3.3 NX2 -2.7 NX3 -2.1 NXV -1.5 NXR -0.9 NXK -0.3 IB 0.3 VPG 0.9 PB 1.5 VCG 2.1 VDDA 2.7 VPC 3.3}
 set mirror_reach [unit_array mirror_device $MIRROR_MAP $MIRROR_LEGEND 2 $mirror_x0 $mirror_y0 \
     $MIRROR_PITCH_X $MIRROR_PITCH_Y $MIRROR_TRUNKS VDDA $NWELL_TOP]
