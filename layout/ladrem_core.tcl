@@ -840,14 +840,17 @@ tracks 0.5
 bridge_pads
 
 # PORTS
-# Signals on their tracks at the left edge. VSSA is where its track and VSSA.kelvin meet, so
-# that the pair's return shares no metal with the other currents.
+# Every port at the left edge: signals on their tracks, VDDA on a stub of the nwell ring, and
+# VSSA where its track and VSSA.kelvin meet, so that the pair's return shares no metal with
+# the other currents.
 set kelvin_y [track_y VSSA.kelvin]
 rect m3 0.25 $kelvin_y 0.75 [track_y VSSA]
+set vdda_y [expr {($NWELL_BOTTOM + $NWELL_TOP) / 2.0}]
+rect m1 0.25 [expr {$vdda_y - 0.3}] $RING_LEFT [expr {$vdda_y + 0.3}]
 set index 1
 foreach net $PORTS {
     switch $net {
-        VDDA {set x $RING_LEFT; set y [expr {($NWELL_BOTTOM + $NWELL_TOP) / 2.0}]; set layer m1}
+        VDDA {set x 0.5; set y $vdda_y; set layer m1}
         VSSA {set x 0.5; set y [expr {($kelvin_y + [track_y VSSA]) / 2.0}]; set layer m3}
         default {set x 0.5; set y [track_y $net]; set layer m3}
     }
