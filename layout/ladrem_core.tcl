@@ -210,8 +210,7 @@ proc clear_row {devices x edge side blocked rails {limit 1e9} {step_size 0.2}} {
 
 # CHANNEL
 # Every net between the blocks runs on one metal3 track. A pin reaches its track by a drop:
-# a metal2 line (metal4 over the MIMs and the resistors) from the pin to the track, with a
-# via at each end. Drops of different nets must not share a stretch of metal2.
+# a metal2 line (metal4 from the MIMs) from the pin to the track, with a via at each end. Drops of different nets must not share a stretch of metal2.
 set DROPS {}
 set SPAN [dict create]
 
@@ -285,14 +284,9 @@ proc bridge_pads {} {
     }
 }
 
-proc drop_high {net x y {from m2}} {
+# A drop on metal4 from a MIM plate
+proc drop_high {net x y} {
     set target [track_y $net]
-    if {$from eq "m1"} {via 1 $x $y}
-    if {$from ne "m4"} {
-        via 2 $x $y
-        rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        via 3 $x $y
-    }
     rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $target
     via 3 $x $target
     track_pad $x $target
@@ -456,7 +450,6 @@ proc drop_trunks {reach {tracks {}} {ring_net ""} {ring_y 0}} {
         lassign $key net x
         lassign $span low high
         if {$net eq $ring_net} {
-            set end [expr {$ring_y > $high ? $high : $low}]
             rect m2 [expr {$x - 0.13}] [expr {min($low, $ring_y)}] [expr {$x + 0.13}] [expr {max($high, $ring_y)}]
             via 1 $x $ring_y
             continue
@@ -730,8 +723,8 @@ foreach {name w l net} $MIMS {
     set cap_y [expr {$cap_top - $l / 2.0}]
     set x [expr {$cap_x + $w / 2.0 + 0.73}]
     place cap_mim_m3_1 $x $cap_y [list w $w l $l]
-    drop_high $net [expr {$x - 0.73}] $cap_y m4
-    drop_high VSSA [expr {$x + $w / 2.0 + 0.67}] $cap_y m4
+    drop_high $net [expr {$x - 0.73}] $cap_y
+    drop_high VSSA [expr {$x + $w / 2.0 + 0.67}] $cap_y
     set cap_x [expr {$cap_x + $w + 4.0}]
 }
 
