@@ -239,3 +239,67 @@ samples.
      - The model carries the trimmed sweep in 1 C steps at every corner, and transistor conversions
        at -40 and 120 C with the controller in the loop check it.
      - rows trim_error and trim_points
+
+Cases of the review of the drawn macro
+--------------------------------------
+
+The plan to draw every leaf and the macro's top cell was reviewed with the drawn core, its GDS and
+its extraction. T5 is the plan's own case; the other five are faults found in the core's layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T5. The wiring between blocks is judged nowhere
+     - The models configuration lists leaves only, so no row saw RAMP, VTH, RST and EN between the
+       blocks, while the core alone showed 10.3 fF from RAMP to NG and the calibration row sat at
+       −1.31 LSB of ±2.
+     - high
+     - The top cell ``ladrem_analog`` places the drawn leaves round a wiring channel. RAMP runs
+       between a VSSA shield and the VDDA riser and meets VTH only at the comparator's pins. It is
+       listed only in its own configuration, with LVS against the leaves' netlists and
+       ``ladrem_analog.spice``, and the convert bench on its flat extraction.
+     - row top_calibration of ``signoff/ladrem_analog.toml`` at tt, slow and fast; its LEF check
+   * - Metal over mirror channels differs by group
+     - Metal1 stubs ran over their own gates to trunks at net-dependent offsets: 1.59 to 2.84 um² of
+       the 10 um² gate by group, and 0.26 to 1.30 um² more of metal2 by row. 1 mV between the V
+       and R groups moves V_PTAT/I_REF by about 3 C, and no model sees it.
+     - high
+     - The stubs turn down at the contact and run beside the channel, and every column carries all
+       twelve trunk positions over the whole array, unused ones as floating lines. Every mirror gate
+       now has 0 um² of metal1 and 1.56 um² of metal2 (measured from the GDS).
+     - ``layout/ladrem_core.tcl``; core LVS and the planted mirror fault
+   * - An empty third of the core and long bias lines
+     - 13,100 of 41,366 um² empty, VPG at 274 fF and NG across the whole width. Start-up at slow was
+       18.0 us on the extraction against 10.4 us on the schematic and the 20 us row.
+     - medium
+     - The width is set by the mirror, the pair sits under the nfet row and the tracks are short.
+       The core is 176.8 by 181.5 um (32,096 um², 22% smaller). STARTB runs between VSSA shields
+       with one drop.
+     - row ptat_startup, 14.93 us at slow (startup bench, core extracted)
+   * - RAMP beside the pair's gate line
+     - RAMP ran beside NG for 110 um of channel, 10.3 fF, the largest coupling on RAMP.
+     - medium
+     - RAMP takes the second track from the bottom, between the VSSA track and a VSSA shield. RAMP to
+       NG is under 0.1 fF.
+     - core extraction; rows calibration and top_calibration
+   * - Metal 4 over resistor bodies
+     - The RBOT lead covered 43% of the last R_B2 unit, and the VHALF lead ran along the array over
+       the edges of two units.
+     - medium
+     - The string ends that fall at the bottom run along lead tracks under the links and up a
+       corridor beside the array. No metal2, metal3 or metal4 lies over a resistor body.
+     - ``layout/ladrem_core.tcl``; rows nonlinearity and mismatch
+   * - Shared VSSA return and shared substrate ring
+     - MN1's source and R_B1's bottom ends returned through a VSSA path shared with other core
+       currents, and the switches shared the substrate ring with the matched devices.
+     - medium
+     - The pair's sources and R_B1 return on a Kelvin track of their own that joins VSSA only at the
+       port. The switch nfets sit in a guard ring of their own, and the switch pfets in two rings
+       strapped to the nwell ring.
+     - ``layout/ladrem_core.tcl``; core DRC and LVS

@@ -353,6 +353,73 @@ Both drawings matched LVS at their first extraction, with 11 ports, and no LVS e
   during a conversion, IREF's largest coupling is to ENB, and the pedestal is -0.03 mV (convert
   bench, tt, extracted core).
 
+Compact core
+------------
+
+The core was redrawn compact for the review of its layout (see the design review, cases of the
+drawn macro). Each step kept DRC and LVS clean before the next.
+
+* **The first compact floorplan started more slowly.** It took 18.7 us at slow (startup bench,
+  extracted core), because STARTB had a drop at each start-up device beside drops of NSE, NG, VNC
+  and IB, and NSE and NKE were long. The start-up pfets now sit by MS1 with their enable switches,
+  their gates are joined by one bar to MS1's drain, and STARTB has a single drop.
+* **STARTB's couplings pull in opposite directions.** Slow start-up runs with single extracted
+  capacitors removed showed that STARTB's capacitance to VSSA prolongs the start-up kick (removing
+  its 10.5 fF cost 0.8 us), while coupling to nets that move ends it early (2.3 fF to VDDA cost
+  0.9 us). STARTB now runs between two VSSA shield tracks.
+* **NG beside ND2 in the pair cost about 1.1 us.** The pair's trunks were reordered so that NG and
+  ND2 no longer share a side of the channel. A trial with ND2 over the drain column raised NG to
+  ND2 to 27.6 fF and was reverted.
+* **The uniform metal2 over the mirror added 26 fF to VPG.** Each gate tab is now 0.7 um long under
+  its own trunk only, so no other line crosses it, and VPG fell from 317 to 279 fF.
+* **DRC in the redraw.** Metal3 notches between via pads closer than 1 um on one track (the pads
+  are bridged now), a guard ring too close to a pulled-out gate contact and the STARTB bar too
+  close to MS1's gate strip (metal1 spacing; the rings moved out by 0.2 um and the bar joins MS1's
+  drain with a jog), and drops of the pfet and nfet rows that met (each pfet group slides along its
+  gap until its drops are clear).
+
+The compact core starts in 14.93 us at slow (startup bench, extracted core). Of VPG's 279 fF, 179 fF
+is the mirror gates' poly over the nwell, so little is left to gain there. The pair's own metal2
+cover still differs by row (1.3 to 2.6 um² a finger); evening it out slowed the start-up and was
+reverted.
+
+Other leaves and the top cell
+-----------------------------
+
+* **Extraction added about 105 ns to the comparator's delay.** OUT1 carried 14.7 fF of wiring and
+  OUT2 12.0 fF against the 1 fF that each estimate assumed, and each femtofarad there adds about
+  4.5 ns (comparator_delay bench, tt: 213 ns on the schematic, 330 ns on the first drawing). The
+  load units moved beside MPBIAS, the first inverter beside MNGAIN, and free tracks beside OUT1 and
+  OUT2, which took OUT2 to 12.0 fF and the delay to 319 ns. The calibration removes the delay
+  itself. OUT1 now dominates, and a shorter pair row (two rows) would cut it further.
+* **The comparator's delay differs between the thresholds.** 13.1 ns at tt against 2.5 ns
+  (comparator_delay bench, extracted comparator), and 12.0 ns on its schematic. As RAMP overtakes
+  VTH the pair's tail swings and kicks charge into VTH through the VTH-side gate. The tap's 1 pF
+  holds the kick, and it recovers through all of R_PTAT at the V_PTAT tap but only its lower half at
+  the mid-tap. With VTH held stiff the difference is -0.26 ns. It stays on the pending list.
+* **DRC in the comparator.** The pfet generator cell sits 5 nm off its channel centre, which left
+  notches under the gate lines (the metal1 gate lines on pfets are 0.28 um wide now), and metal2
+  and via2 spacing errors where TAIL's drops met on one track (a drop within 0.5 um of another via
+  on its track shares it, and within 0.75 um joins its metal3).
+* **Magic overstated the ramp capacitance.** It counts metal4 over a MIM as metal4 to metal3
+  capacitance, although the MIM's own top plate lies between them. With the generator's full top
+  contact this put a false 1.26 pF on RAMP, and the capacitance row failed at slow with 30.49 pF
+  (ramp_cap bench, extracted). The contact coverage is now 10%, so only a 2.2 um stripe of each
+  plate has metal4, and about 0.24 pF of false wiring capacitance remains. It raises the code by
+  about 1% at tt (911 to 920 counts, convert bench), which the trim removes.
+* **DRC in tap_select.** The VTH via landing was 0.6 um from the MIM, inside the 1.2 um that other
+  metal3 must keep from the bottom plate and the 1.34 um from the MIM. It moved to 1.6 um above the
+  plate.
+* **Shorts in the enable latch.** The 2 um VSSA rail touched the drains of the 1 um nfets, which
+  shorted EN and ENB to VSSA (caught by LVS), and a gate strap sat too close to the ring. The rows
+  moved 0.6 um clear of the rails and the ring was widened.
+* **The tap misses its settling row.** VTH settles within 40 uV in 11.65 us at slow against 10 us
+  (tap_select bench, extracted; 11.51 us on its schematic), set by R_PTAT's 1 Mohm or so times the
+  1 pF filter. It stays on the pending list.
+* **Generated device cells share names across leaves.** Magic names a generated device by its
+  parameters, so reading the five leaves' GDS into the top cell warns that a cell already exists.
+  Equal names carry equal parameters, and the top cell's LVS against the leaves' netlists matches.
+
 Schematics
 ----------
 
