@@ -15,7 +15,7 @@ set PFETS [list \
     MP1 pfet_01v8 0.42 0.25 HALFB HALF  VDDA $INVERTER_X \
     MP2 pfet_01v8 0.42 0.5  VHALF HALFB VTH  [expr {$HALF_X + $PFET_SHIFT}] \
     MP3 pfet_01v8 0.42 0.5  VPTAT HALF  VTH  [expr {$PTAT_X + $PFET_SHIFT}]]
-set MIM 22.21
+set MIM 18.5
 # Magic counts metal4 over a MIM as wiring capacitance to its bottom plate, so the top
 # contact covers only a stripe of the plate, as in the ramp capacitor
 set COVER 10
@@ -31,10 +31,11 @@ set ANALOG {VPTAT VHALF VTH}
 set RING_LEFT 1.0
 set RING_RIGHT [expr {$PTAT_X + $PFET_SHIFT + 2.4}]
 set RAIL 2.5
-set MIM_X [expr {1.0 + 12.035}]                    ;# the generator's metal3 is 24.07 um wide
-set MIM_Y [expr {2.0 + 11.305}]
-set MIM_TOP [expr {$MIM_Y + 11.305}]
-set WIDTH [expr {$MIM_X + 12.035 + 1.0}]
+# The generator's metal3 is 1.86 um wider and 0.4 um taller than the plate
+set MIM_X [expr {1.0 + ($MIM + 1.86) / 2.0}]
+set MIM_Y [expr {2.0 + ($MIM + 0.4) / 2.0}]
+set MIM_TOP [expr {$MIM_Y + ($MIM + 0.4) / 2.0}]
+set WIDTH [expr {$MIM_X + ($MIM + 1.86) / 2.0 + 1.0}]
 
 source [file join [file dirname [info script]] common.tcl]
 

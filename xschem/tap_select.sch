@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tap_select} 40 -660 0 0 0.5 0.5 {}
-T {VTH follows VHALF while HALF is high and VPTAT while HALF is low, with a 1 pF filter} 40 -610 0 0 0.3 0.3 {}
+T {VTH follows VHALF while HALF is high and VPTAT while HALF is low, with a 0.7 pF filter} 40 -610 0 0 0.3 0.3 {}
 T {At 0.14 to 0.5 V only the nfets conduct. The pfets are kept at the nfet size so their
 overlap charge cancels the nfet feedthrough when HALF toggles.} 40 -570 0 0 0.25 0.25 {layer=8}
 T {HALF COMPLEMENT} 40 -470 0 0 0.3 0.3 {}
@@ -23,8 +23,10 @@ T {matches MN3
 overlap charge} 935 335 0 0 0.25 0.25 {layer=8}
 T {on resistance far
 below 1.5 Mohm} 935 455 0 0 0.25 0.25 {layer=8}
-T {1 pF noise filter,
-one ramp_cap unit} 1210 300 0 0 0.25 0.25 {layer=8}
+T {0.7 pF noise filter, small
+enough for VTH to settle from
+R_PTAT within half the SEN
+time at slow} 1210 300 0 0 0.25 0.25 {layer=8}
 T {route to the
 comparator} 1375 280 0 0 0.25 0.25 {layer=8}
 N 40 -400 260 -400 {lab=VDDA}
@@ -163,8 +165,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 230 0 0 {name=C1
 model=cap_mim_m3_1
-W=22.21
-L=22.21
+W=18.5
+L=18.5
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 290 -240 0 1 {name=l1 sig_type=std_logic lab=VDDA}
