@@ -605,6 +605,41 @@ Integration in an SoC
   compute the words (``python3 -m ladrem.trim``), and store them in the SoC's fuses or
   non-volatile memory; software writes TRIM_GAIN and TRIM_OFFSET after each reset.
 
+Floorplan and pins of the analog macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The analog macro is one cell, ladrem_analog, of 364.1 by 230.8 um (84,038 um²), with a LEF view
+(CLASS BLOCK) from Magic. The ramp capacitor fills the left, the core the lower right, and the
+comparator and the enable latch sit in a row over the core. The wiring between them runs in a
+channel between the capacitor and the core. Nothing of the macro uses metal5, so the SoC may route
+over it on metal5, away from the ramp capacitor's RAMP lead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Metal
+     - Position
+   * - VDDA
+     - metal2
+     - rail along the top edge, the whole width
+   * - VSSA
+     - metal2
+     - rail along the bottom edge, the whole width
+   * - SEN, CLR, EN
+     - metal4
+     - top edge, over the gap between the comparator and the latch
+   * - HALF
+     - metal4
+     - top edge, over the channel
+
+The controller is placed apart, in the digital area, and reaches SEN, HALF, CLR and EN from the top
+edge.
+
+.. image:: ladrem_analog.png
+   :width: 80%
+
 Curves
 ------
 
@@ -623,7 +658,7 @@ The spread of the temperature that the DC ratio gives at 27 C over 30 fixed-seed
 .. image:: mismatch.png
    :width: 70%
 
-The drawn core is 239 by 173 um:
+The drawn core is 176.8 by 181.5 um:
 
 .. image:: ladrem_core.png
    :width: 80%

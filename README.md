@@ -23,19 +23,19 @@ better than 0.5 C per count from a 1.62 to 1.98 V supply and draws current only 
 
 ## Results
 
-ptat_gen, ctat_gen, mirror_bank and ramp_switch are drawn as one common-centroid core
-(`layout/ladrem_core.tcl`, 239 by 173 um), and every bench simulates its capacitance extraction.
-ramp_cap, tap_select, comparator and enable_latch are simulated from their schematics with estimated
-wire loads. Each figure is the worst over the corners that its row names (tt: 1.8 V, 27 C; slow: ss,
-1.62 V, −40 C, passives high; fast: ff, 1.98 V, 120 C, passives low), from `signoff run` on the
-configurations in `signoff/`.
+Every leaf is drawn by a short Magic script in `layout/`: the common-centroid core (ptat_gen,
+ctat_gen, mirror_bank and ramp_switch in one cell, 176.8 by 181.5 um), the comparator, the ramp
+capacitor, the threshold tap and the enable latch. The top cell `ladrem_analog` places them round a
+wiring channel (364.1 by 230.8 um, 84,038 um²) and has a LEF view. Each figure is the worst over the
+corners that its row names (tt: 1.8 V, 27 C; slow: ss, 1.62 V, −40 C, passives high; fast: ff,
+1.98 V, 120 C, passives low), from `signoff run` on the configurations in `signoff/`.
 
-The Netlist column says what each figure's netlist holds. "Core extracted" means the Magic
-extraction of the drawn core with the other cells from their schematics. signoff labels such a
-figure "schematic" in its values and notes while any cell of its bench is simulated from its
-schematic; the table and that label describe the same netlist. It labels the logic, reset and flow
-figures "configured", and the switch_leakage figure too, although the ramp bench's only cell is
-the core extracted by Magic (its run folder's cells.spice, CI run).
+The Netlist column says what each figure's netlist holds. "Leaves extracted" means the Magic
+extraction of each drawn leaf, simulated leaf by leaf in `signoff/ladrem.toml` with the level
+above them from `spice/`, so the wiring between the blocks is left out. "Top extracted" is the flat
+extraction of the top cell, in `signoff/ladrem_analog.toml`, which holds that wiring. signoff
+labels the first kind "layout" once no cell of a bench is simulated from its schematic. It labels
+the logic, reset and flow figures "configured".
 
 | Row | Limit | Figure | Run (bench, corner) | Netlist | Status |
 |---|---|---|---|---|---|
