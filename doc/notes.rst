@@ -392,11 +392,18 @@ Other leaves and the top cell
   load units moved beside MPBIAS, the first inverter beside MNGAIN, and free tracks beside OUT1 and
   OUT2, which took OUT2 to 12.0 fF and the delay to 319 ns. The calibration removes the delay
   itself. OUT1 now dominates, and a shorter pair row (two rows) would cut it further.
-* **The comparator's delay differs between the thresholds.** 13.1 ns at tt against 2.5 ns
-  (comparator_delay bench, extracted comparator), and 12.0 ns on its schematic. As RAMP overtakes
-  VTH the pair's tail swings and kicks charge into VTH through the VTH-side gate. The tap's 1 pF
-  holds the kick, and it recovers through all of R_PTAT at the V_PTAT tap but only its lower half at
-  the mid-tap. With VTH held stiff the difference is -0.26 ns. It stays on the pending list.
+* **The comparator's delay row counts the threshold's drag as delay.** The row reads 13.1 ns at tt
+  against 2.5 ns (comparator_delay bench, extracted comparator). While the ramp runs, the input
+  stage drags VTH up in proportion to the tap's source resistance, 208 uV at the V_PTAT tap and
+  100 uV at the mid-tap (tt, extracted comparator and tap), and the bench times each conversion from
+  the threshold as it stood before the ramp. Timed from RAMP meeting VTH where it stands, the
+  difference is -0.27 ns, and the 2:1 drag scales with the threshold, so the calibration cancels
+  it. A series resistor that gave both taps the same source met the row but broke that
+  proportion, moved the calibrated code by -0.5 LSB and failed the drift row at slow (run record
+  "Threshold source"). The tap keeps its 2:1 source and the row stays on the pending list.
+* **A measure named like a node hides the node.** ``meas tran vth_full`` shadowed ``v(VTH_FULL)`` in
+  later expressions and in ``wrdata``, which made VTH look perfectly stiff in a scratch bench.
+  Measures take names of their own.
 * **DRC in the comparator.** The pfet generator cell sits 5 nm off its channel centre, which left
   notches under the gate lines (the metal1 gate lines on pfets are 0.28 um wide now), and metal2
   and via2 spacing errors where TAIL's drops met on one track (a drop within 0.5 um of another via
@@ -413,9 +420,10 @@ Other leaves and the top cell
 * **Shorts in the enable latch.** The 2 um VSSA rail touched the drains of the 1 um nfets, which
   shorted EN and ENB to VSSA (caught by LVS), and a gate strap sat too close to the ring. The rows
   moved 0.6 um clear of the rails and the ring was widened.
-* **The tap misses its settling row.** VTH settles within 40 uV in 11.65 us at slow against 10 us
+* **The tap settled too slowly.** VTH took 11.65 us at slow to come within 40 uV against 10 us
   (tap_select bench, extracted; 11.51 us on its schematic), set by R_PTAT's 1 Mohm or so times the
-  1 pF filter. It stays on the pending list.
+  1 pF filter. The filter is now 18.5 um square, about 0.7 pF, which gives 8.38 us at slow and costs
+  0.003 LSB of averaged calibration noise (noise bench, tt).
 * **Generated device cells share names across leaves.** Magic names a generated device by its
   parameters, so reading the five leaves' GDS into the top cell warns that a cell already exists.
   Equal names carry equal parameters, and the top cell's LVS against the leaves' netlists matches.

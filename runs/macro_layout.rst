@@ -107,8 +107,9 @@ limit set from the plan's budgets before the leaf was drawn. Extracted figures, 
      - 1.06 / 1.70 / 0.77
 
 The schematic column is without the estimated wire loads, which the drawn leaves no longer carry.
-delay_difference and vth_settling miss on the schematic as well, and are on the pending list (run
-record "Threshold source"). The comparator is 91.09 by 34.29 um, the ramp capacitor 141.27 by
+delay_difference and vth_settling missed on the schematic as well. The tap's filter is now 0.7 pF,
+which meets vth_settling, and delay_difference stays on the pending list (run record "Threshold
+source", which has the figures of both attempts). The comparator is 91.09 by 34.29 um, the ramp capacitor 141.27 by
 155.66 um (26 units in a 5 by 6 array with dummy corners and a ring of dummy strips), the tap 26.07
 by 40.67 um and the latch 47.90 by 23.40 um. The convert bench at tt with the comparator drawn gave
 error_lsb −1.274, supply_ua 3.550 and energy_pj 420.9, and with the other three leaves drawn
