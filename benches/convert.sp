@@ -5,8 +5,8 @@ Ladrem whole conversion, transistors with the controller in d_cosim
 
 * TIMING
 * start is raised once calibration has ended at every corner and at the crossings (the slowest
-* pair, ff with res and cap high at 120 C, ends near 155 us); the conversion then runs for SETTLE
-* (20 us) plus the ramp, and the macro idles to the end of the run.
+* pair, ff with res and cap high at 120 C, ends near 145 us); the conversion then runs for SETTLE
+* (15 us) plus the ramp, and the macro idles to the end of the run.
 .param vdd=1.8
 .param t_start=180u
 

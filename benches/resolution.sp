@@ -12,7 +12,7 @@ vdda VDDA 0 {vdd}
 vdrv VDRV 0 {vdd}
 
 * START PULSE AND STATIC CONTROLS
-vsen sen_in 0 pulse(0 {vdd} 1u 1n 1n 20u 200u)
+vsen sen_in 0 pulse(0 {vdd} 1u 1n 1n 15u 200u)
 vhalf half_in 0 0
 vclr clr_in 0 0
 
@@ -33,13 +33,13 @@ save SEN EN
 * CONVERSION AT -40 C
 option temp=-40
 tran 20n 100u
-meas tran width_cold trig v(SEN) val=$&half_vdd fall=1 targ v(EN) val=$&half_vdd fall=1 td=21u
+meas tran width_cold trig v(SEN) val=$&half_vdd fall=1 targ v(EN) val=$&half_vdd fall=1 td=16u
 set plot_cold = $curplot
 
 * CONVERSION AT 120 C
 option temp=120
 tran 20n 100u
-meas tran width_hot trig v(SEN) val=$&half_vdd fall=1 targ v(EN) val=$&half_vdd fall=1 td=21u
+meas tran width_hot trig v(SEN) val=$&half_vdd fall=1 targ v(EN) val=$&half_vdd fall=1 td=16u
 set plot_hot = $curplot
 
 * FIGURES

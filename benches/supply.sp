@@ -12,7 +12,7 @@ vdda VDDA 0 {supply}
 vdrv VDRV 0 {supply}
 
 * START PULSE AND STATIC CONTROLS
-vsen sen_in 0 pulse(0 {supply} 1u 1n 1n 20u 200u)
+vsen sen_in 0 pulse(0 {supply} 1u 1n 1n 15u 200u)
 vhalf half_in 0 0
 vclr clr_in 0 0
 
@@ -38,12 +38,12 @@ save SEN EN
 * 1.8 V AT 27 AND 37 C
 option reltol=1e-5 temp=27
 tran 20n 100u
-meas tran width_27c trig v(SEN) val=0.9 fall=1 targ v(EN) val=0.9 fall=1 td=21u
+meas tran width_27c trig v(SEN) val=0.9 fall=1 targ v(EN) val=0.9 fall=1 td=16u
 set plot_27c = $curplot
 
 option temp=37
 tran 20n 100u
-meas tran width_37c trig v(SEN) val=0.9 fall=1 targ v(EN) val=0.9 fall=1 td=21u
+meas tran width_37c trig v(SEN) val=0.9 fall=1 targ v(EN) val=0.9 fall=1 td=16u
 set plot_37c = $curplot
 
 * 1.62 AND 1.98 V AT 27 C
@@ -51,14 +51,14 @@ alterparam supply=1.62
 reset
 option reltol=1e-5 temp=27
 tran 20n 100u
-meas tran width_162 trig v(SEN) val=0.81 fall=1 targ v(EN) val=0.81 fall=1 td=21u
+meas tran width_162 trig v(SEN) val=0.81 fall=1 targ v(EN) val=0.81 fall=1 td=16u
 set plot_162 = $curplot
 
 alterparam supply=1.98
 reset
 option reltol=1e-5 temp=27
 tran 20n 100u
-meas tran width_198 trig v(SEN) val=0.99 fall=1 targ v(EN) val=0.99 fall=1 td=21u
+meas tran width_198 trig v(SEN) val=0.99 fall=1 targ v(EN) val=0.99 fall=1 td=16u
 set plot_198 = $curplot
 
 * FIGURES

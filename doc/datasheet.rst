@@ -161,7 +161,7 @@ so a word written during a conversion acts from the next one.
 Operation
 ---------
 
-The controller raises SEN for SETTLE cycles (400, or 20 us). SEN sets the enable latch, which powers
+The controller raises SEN for SETTLE cycles (300, or 15 us). SEN sets the enable latch, which powers
 every analog block, while the ramp is held at 0 V and I_REF is steered into a dump path. When SEN
 falls, I_REF charges the ramp and the controller counts. When the ramp crosses the threshold, the
 comparator resets the latch, EN falls, every block powers down and the ramp is shorted again. The
@@ -199,9 +199,9 @@ cleared by a reading below ALERT_THRESHOLD less ALERT_HYSTERESIS. It holds betwe
     start   ________________________________________________________________/\_______________________
     valid   ______________________________________________________________________________________/\
 
-                    |<-20 us->|<- ramp ->|          |<-20 us->|<-- ramp -->|
+                    |<-15 us->|<- ramp ->|          |<-15 us->|<-- ramp -->|
 
-Each conversion takes SETTLE (20 us) plus the ramp, 32 to 76 us over the corners and the
+Each conversion takes SETTLE (15 us) plus the ramp, 27 to 71 us over the corners and the
 temperature range, so a calibration takes under 200 us and a code is ready at most 100 us after
 start.
 
@@ -210,16 +210,16 @@ Power-up
 
 1. Bring VDDA and the controller's supply up, with rst_n low.
 2. Run clk, and release rst_n. The controller clears the latch with CLR.
-3. The first SEN of the calibration also wakes the PTAT generator. Its start-up leg brings V_PTAT
-   within 1% of its end value in at most 18 us after the supply ramp at −40 C (startup bench,
-   slow, extracted core), inside the 20 us of SEN.
+3. The first SEN of the calibration also wakes the PTAT generator, which CLR has turned off. V_PTAT
+   comes within 1% of its end value in at most 14.2 us after EN rises at −40 C (startup bench,
+   wake_us, extracted core), inside the 15 us of SEN.
 4. Write the trim words and, if wanted, the alert words and MODE. With k above 0, wait for ready
    and raise calibrate for one cycle.
 5. Wait for ready (under 200 us for one pair), then raise start for one cycle for each reading and
    take the code and temperature on valid.
 
 A reset at any time repeats the calibration. The offset is held until the next reset, and d moves
-by at most 0.33 count over the range (drift bench, extracted core).
+by at most 0.19 count over the range (drift bench at tt, slow and fast, every drawn block extracted).
 
 Electrical characteristics
 --------------------------
@@ -480,7 +480,8 @@ and offset outputs keep their one fractional bit.
 
 A pair lasts T_pair and a reading T_read (two or one SETTLE times, ramps and comparator delays,
 run record "Calibration noise", section "Timing"). Ready comes one pair after reset. A calibrate
-request with k written then adds 2^k pairs:
+request with k written then adds 2^k pairs (noise bench at each corner, run record "Energy per
+conversion"):
 
 .. list-table::
    :header-rows: 1
@@ -491,29 +492,29 @@ request with k written then adds 2^k pairs:
      - slow
      - fast
    * - T_pair (us)
-     - 108.99
-     - 110.50
-     - 106.57
+     - 99.86
+     - 101.37
+     - 97.45
    * - T_read (us)
-     - 65.87
-     - 66.86
-     - 64.27
+     - 61.42
+     - 62.40
+     - 59.83
    * - ready, k = 0, after reset and one calibrate (ms)
-     - 0.218
-     - 0.221
-     - 0.213
+     - 0.200
+     - 0.203
+     - 0.195
    * - ready, k = 4 (ms)
-     - 1.853
-     - 1.878
-     - 1.812
+     - 1.698
+     - 1.723
+     - 1.657
    * - ready, k = 8 (ms)
-     - 28.01
-     - 28.40
-     - 27.39
+     - 25.66
+     - 26.05
+     - 25.05
    * - ready, k = 10 (ms)
-     - 111.7
-     - 113.3
-     - 109.2
+     - 102.4
+     - 103.9
+     - 99.9
 
 In general the ready time after reset and one calibrate request is (1 + 2^k)·T_pair, and a code
 with m comes about 2^m·T_read after start, with 3.75 us more for the arithmetic. The reset synchroniser and the first CLR are not counted.

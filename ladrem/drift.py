@@ -24,7 +24,7 @@ vdda VDDA 0 {vdd}
 vdrv VDRV 0 {vdd}
 
 * STIMULUS
-vsen sen_c 0 pwl(0 0 0.5u 0 0.501u {vdd} 20.5u {vdd} 20.501u 0 90u 0 90.001u {vdd} 110u {vdd} 110.001u 0)
+vsen sen_c 0 pwl(0 0 0.5u 0 0.501u {vdd} 15.5u {vdd} 15.501u 0 90u 0 90.001u {vdd} 105u {vdd} 105.001u 0)
 vhalf half_c 0 pwl(0 {vdd} 88u {vdd} 88.001u 0)
 vclr clr_c 0 0
 xbsen sen_c 0 0 VDRV VDRV SEN sky130_fd_sc_hd__buf_2

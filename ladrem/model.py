@@ -13,7 +13,7 @@ LARGEST_RAMP_CAP = 32e-12
 # The second pulse of a calibration pair waits for the predicted end of the first, and the run
 # for that of the second, each with this share and 3 us to spare.
 PAIR_MARGIN = 1.15
-SEN_TIME = 20e-6
+SEN_TIME = 15e-6
 COSIM = ROOT / "build" / "cosim" / "ladrem_cosim.so"
 
 

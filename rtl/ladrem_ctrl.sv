@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module ladrem_ctrl #(
-  parameter int SETTLE     = 400,  // SEN high time in clock cycles
+  parameter int SETTLE     = 300,  // SEN high time in clock cycles
   parameter int OFFSET_MIN = -64,  // accepted offset window in counts
   parameter int OFFSET_MAX = 192
 ) (

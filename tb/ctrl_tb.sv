@@ -3,7 +3,7 @@
 module ctrl_tb;
 
   localparam real PERIOD      = 50.0;   // ns, 20 MHz
-  localparam int  SETTLE      = 400;
+  localparam int  SETTLE      = 300;
   localparam int  OFFSET_MIN  = -64;
   localparam int  OFFSET_MAX  = 192;
   localparam int  COUNT_LIMIT = 8190;   // half counts

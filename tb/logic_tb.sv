@@ -4,7 +4,7 @@ module logic_tb;
 
   localparam real PERIOD      = 50.0;     // ns, 20 MHz
   localparam real CLOCK_HZ    = 20.0e6;
-  localparam int  SETTLE      = 400;
+  localparam int  SETTLE      = 300;
   localparam int  OFFSET_MIN  = -64;      // counts
   localparam int  OFFSET_MAX  = 192;
   localparam int  COUNT_LIMIT = 8190;     // half counts

@@ -38,7 +38,7 @@ endmodule
 module reset_tb;
 
   localparam real PERIOD       = 50.0;  // ns, 20 MHz
-  localparam int  SETTLE       = 400;
+  localparam int  SETTLE       = 300;
   localparam int  CYCLE_LIMIT  = 100000;
   localparam int  WAIT_LIMIT   = 20000;
   localparam int  LONG_RESET   = 5000;

@@ -76,13 +76,14 @@ class PairTiming(unittest.TestCase):
     def test_second_pulse_after_the_half_conversion(self):
         full = float(fit.model_ramp_time(KNOWN, fit.vptat(KNOWN, 120), 120))
         second, stop = model.pair_timing(KNOWN, 120, 1)
-        self.assertGreater(second, 20.5e-6 + full / 2 + 1e-6)
-        self.assertGreater(stop, second + 20e-6 + full + 1e-6)
-        self.assertLess(stop, second + 20e-6 + 1.3 * full + 5e-6)
+        self.assertGreater(second, 0.5e-6 + model.SEN_TIME + full / 2 + 1e-6)
+        self.assertGreater(stop, second + model.SEN_TIME + full + 1e-6)
+        self.assertLess(stop, second + model.SEN_TIME + 1.3 * full + 5e-6)
 
     def test_two_units_take_twice_as_long(self):
         one, two = model.pair_timing(KNOWN, 27, 1), model.pair_timing(KNOWN, 27, 2)
-        self.assertAlmostEqual((two[1] - two[0] - 23e-6) / (one[1] - one[0] - 23e-6), 2.0, places=6)
+        fixed = model.SEN_TIME + 3e-6
+        self.assertAlmostEqual((two[1] - two[0] - fixed) / (one[1] - one[0] - fixed), 2.0, places=6)
 
 
 if __name__ == "__main__":

@@ -16,8 +16,8 @@ FREQUENCY = np.logspace(2, 8, 6001)
 POINT = {"iref": 200e-9, "vptat": 0.36, "vhalf_node": 0.18, "cramp": 32e-12, "celsius": 27.0}
 DELAYS = {"full": 150e-9, "half": 150e-9}
 COUNTS = 32e-12 * 0.36 / 200e-9 * 20e6  # 1152 counts at V_PTAT
-PAIR = 2 * 404 / 20e6 + 28.8e-6 + 57.6e-6 + 2 * 150e-9  # 127.1 us
-READING = 404 / 20e6 + 57.6e-6 + 150e-9  # 77.95 us
+PAIR = 2 * 304 / 20e6 + 28.8e-6 + 57.6e-6 + 2 * 150e-9  # 117.1 us
+READING = 304 / 20e6 + 57.6e-6 + 150e-9  # 72.95 us
 
 # Spectra for the averaged figures reach down to 1 Hz.
 LOW = np.logspace(0, 8, 1601)
