@@ -202,10 +202,15 @@ comment in the convert bench and the datasheet's SEN time, wake-up and ready tim
    signoff sim signoff/ladrem.toml supply --corner tt,slow,fast --out build/signoff/energy2-supply -j 2
    signoff sim signoff/ladrem.toml resolution --corner tt --out build/signoff/energy2-resolution -j 1
    signoff sim signoff/ladrem.toml model --corner tt --out build/signoff/energy2-model -j 1
+   signoff sim signoff/ladrem.toml model --corner slow --out build/signoff/energy2-model-slow -j 1
+   signoff sim signoff/ladrem.toml model --corner fast --out build/signoff/energy2-model-fast -j 1
+   signoff sim signoff/ladrem.toml trim_points --corner tt --out build/signoff/energy2-trim-tt -j 1
    signoff sim signoff/ladrem.toml trim_points --corner slow --out build/signoff/energy2-trim-slow -j 1
+   signoff sim signoff/ladrem.toml trim_points --corner fast --out build/signoff/energy2-trim-fast -j 1
 
 The figures before are from the same benches on the unchanged design. The supply and resolution
-figures before come from a scratch configuration whose decks are the committed ones.
+figures before come from a scratch configuration whose decks are the committed ones, and the
+trim_points figure before from a scratch export of the committed tree, built and run under build/.
 
 .. list-table::
    :header-rows: 1
@@ -258,14 +263,18 @@ figures before come from a scratch configuration whose decks are the committed o
      - tt
      - 0.4032
      - 0.4030
-   * - model_agreement (LSB), trim_error (C)
-     - tt
+   * - model_agreement (LSB)
+     - tt, slow, fast
      - not run
-     - 0, -0.375
+     - 0, 0, 0
+   * - trim_error (C)
+     - tt, slow, fast
+     - not run
+     - -0.375, 0.563, -0.375
    * - trim_points (C)
-     - slow
-     - 0.688
-     - -0.500
+     - tt, slow, fast
+     - 0.688 (slow)
+     - 0.125, -0.500, 0.063
    * - logic bench failures, reset unknown bits
      - no corner
      - not run
