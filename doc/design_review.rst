@@ -40,7 +40,7 @@ Serious findings of the plan review
      - high
      - About 200 nA a branch, a start-up window that stays open until the loop carries its current,
        and a kick that brings the CTAT loop down onto its point. SETTLE is a controller parameter,
-       400 cycles by default.
+       300 cycles (15 us) by default.
      - startup bench (``settle_us``, ``wake_us``, ``wake_iref_us``); row ptat_startup
    * - Unchecked offset
      - A first calibration with VTH still near 0, a half conversion that never trips, or an

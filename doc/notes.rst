@@ -428,6 +428,22 @@ Other leaves and the top cell
   parameters, so reading the five leaves' GDS into the top cell warns that a cell already exists.
   Equal names carry equal parameters, and the top cell's LVS against the leaves' netlists matches.
 
+Energy
+------
+
+The energy of a conversion was 423 pJ at tt, 163 pJ of it in the 20 us SEN time and 260 pJ in the
+ramp, where the core took 1.83 uA and the comparator with its bias 1.5 uA (convert bench, tt, a
+scratch deck with a source in each block's supply). The attempts are in the run record "Energy".
+
+* **A lower comparator bias broke the calibration drift.** With PBIAS at IBCMP/8 the energy fell
+  to 352 pJ, but the drift row read -2.51 LSB at slow against ±2 (drift bench, slow, leaves
+  extracted). With the extracted wiring the comparator's delay is mostly OUT1 and OUT2 slewing, and
+  under a PTAT bias that time falls as 1/T, so halving the currents moved d by 1.1 count over
+  temperature. Restoring only the tail or only the load was not enough (-2.04 and -2.31 LSB).
+  PBIAS also settled about 16 us after SEN rose at slow and -40 C. The bias stays at IBCMP/4.
+* **SETTLE is bounded by the drift at slow.** At 15 us V_PTAT is still 1.4 to 2.4 mV short when SEN
+  falls, and 12 us failed the drift row at slow (-2.41 LSB). SETTLE is now 300 cycles (15 us).
+
 Schematics
 ----------
 
