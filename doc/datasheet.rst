@@ -226,8 +226,10 @@ Electrical characteristics
 
 Corners: tt is 1.8 V, 27 C; slow is ss, 1.62 V, −40 C with resistors and capacitors high; fast is
 ff, 1.98 V, 120 C with resistors and capacitors low. Every figure is from ``signoff run
-signoff/ladrem.toml`` with the core extracted from its layout and the other blocks from their
-schematics. One LSB is one count of the 20 MHz clock.
+signoff/ladrem.toml`` in CI with every drawn leaf extracted from its layout (the core alone for
+linearity, mismatch, ramp, startup and ctat_loop). One LSB is one count of the 20 MHz clock. The
+calibrated error on the flat extraction of the whole top cell, with the wiring between the blocks,
+is −1.03, +1.04 and −1.19 LSB at tt, slow and fast (top configuration).
 
 .. list-table::
    :header-rows: 1
@@ -241,15 +243,15 @@ schematics. One LSB is one count of the 20 MHz clock.
      - Unit
    * - Calibrated error against the ramp's crossing, with 1 LSB of quantisation (convert)
      - ±2
-     - −1.27
-     - −1.24
-     - −1.31
+     - −1.04
+     - +1.03
+     - −1.21
      - LSB
    * - Error before calibration (convert)
      - printed
-     - 5.34
-     - 5.94
-     - 4.74
+     - 7.14
+     - 8.56
+     - 6.14
      - LSB
    * - Nonlinearity after a fit at 0 and 100 C, −40 to 120 C (linearity)
      - 1.5
@@ -265,25 +267,25 @@ schematics. One LSB is one count of the 20 MHz clock.
      - V
    * - Resolution (resolution)
      - 0.5
-     - 0.407
+     - 0.403
      -
      -
      - C/LSB
    * - Supply sensitivity at 27 C, 1.62 to 1.98 V (supply)
      - 2
-     - 0.029
-     - 0.011
-     - 0.065
+     - 0.35
+     - 0.41
+     - 0.30
      - C/V
    * - Temperature sigma from mismatch, 30 samples (mismatch)
      - 4
-     - 2.20
+     - 1.91
      -
      -
      - C
    * - Active supply current (convert)
      - 8
-     - 3.57
+     - 3.64
      -
      -
      - uA
@@ -291,7 +293,7 @@ schematics. One LSB is one count of the 20 MHz clock.
      - 300
      -
      -
-     - 5.4
+     - 5.6
      - nA
    * - Reset and dump switch leakage (ramp)
      - 0.1
@@ -301,19 +303,19 @@ schematics. One LSB is one count of the 20 MHz clock.
      - % of I_REF
    * - PTAT start-up after a supply ramp at −40 C (startup)
      - 20
-     - 13.2
-     - 18.0
-     - 10.3
+     - 5.5
+     - 14.2
+     - 3.3
      - us
    * - CTAT loop phase margin (ctat_loop)
      - 60
-     - 83.5
-     - 85.0
-     - 81.2
+     - 83.4
+     - 84.9
+     - 81.0
      - deg
    * - Energy of one conversion (convert)
      - 200 (stretch)
-     - 422
+     - 401
      -
      -
      - pJ
@@ -327,7 +329,10 @@ The controller's temperature output follows the typical curve
 
 at Y, the calibrated code in counts scaled by 1 + g/2^16, plus the offset word. The curve is fitted
 to the typical model's crossing counts from −40 to 120 C (model sweep at tt, calibrated at 27 C) and
-holds them within 0.25 C. ``make convert`` prints the output as temperature_c. With both words 0 the
+holds them within 0.25 C. ``make convert`` prints the output as temperature_c. The curve was fitted with the core alone drawn. On
+the drawn macro the untrimmed output reads 30.3 C at 27 C (convert bench, tt, CI run), because the
+extracted ramp capacitor carries about 1% more (Magic counts part of the top plate's metal4 as
+wiring), and the trim removes the difference. With both words 0 the
 output holds for a typical part only. The counts per degree follow the product of the ramp capacitor
 and the resistors, and the straight line that this curve replaced read 118 C at 27 C on the slow
 corner and −57 C on the fast one (model sweeps, slow and fast, before the comparator's bias became
@@ -433,35 +438,35 @@ Trimmed at 27 C, the error against the temperature:
      - tt
      - slow
      - fast
-   * - Worst over −40 to 120 C in 1 C steps (model sweep, model fitted at the corner)
+   * - Worst over −40 to 120 C in 1 C steps (model bench, model fitted at the corner)
      - 1.5
-     - 0.375
-     - 0.688
-     - −0.375
-   * - At −40 / 120 C, transistor conversions with the controller (trim_points, extracted core)
+     - −0.25
+     - 0.56
+     - −0.50
+   * - Worst of −40 and 120 C, transistor conversions with the controller (trim_points)
      - 1.5
-     - 0.06 / −0.13
-     - −0.50 / 0.50
-     - −0.19 / 0.00
+     - −0.19
+     - −0.63
+     - 0.06
    * - Two-point trim at 0 and 100 C, worst over −40 to 120 C (model bench)
      - printed
-     - −0.25
-     - 0.44
-     - −0.25
-   * - Mismatch after trim, three sigma at −40 / 120 C (trim_mismatch, 30 samples)
+     - 0.50
+     - 0.31
+     - −0.38
+   * - Mismatch after trim, three sigma at −40 / 120 C (trim_mismatch, 30 samples, core extracted)
      - 1.5
-     - 2.05 / 2.34
+     - 1.85 / 2.09
      -
      -
 
-All figures are in C. The model figures are from ``make model-sweep`` on the present design, and
-the transistor points from ``make trim-points``, which wrote the same gain words as the model:
-69, −13414 and 20420 at tt, slow and fast (offset words 0, 54 and −82). These are noiseless
-transients; the noise terms of the budget come on top. The mismatch rows miss:
-the spread of the samples is an offset of the crossing, which a gain trim turns into a slope
-about the pivot. A core with standard-threshold mirrors at four times the current met them at 1.31
-and 1.41 C but doubled the active current and failed the convert bench at slow, so it was not
-taken (run record "Trim", attempt 3).
+All figures are in C, from the CI run with every drawn leaf extracted (the model fitted to those
+benches). They are noiseless transients; the noise terms of the budget come on top. The mismatch
+rows miss: the spread of the samples is an offset of the crossing, which a gain trim turns into a
+slope about the pivot. A core with standard-threshold mirrors at four times the current met them at
+1.31 and 1.41 C but doubled the active current and failed the convert bench at slow, so it was not
+taken (run record "Trim", attempt 3). The curve below and the words it quotes are from the records
+of ``make model-sweep trim-points`` made with the core alone drawn and SETTLE at 20 us; they were
+not remade for the drawn macro.
 
 .. image:: trimmed_error.png
    :width: 80%
@@ -519,8 +524,8 @@ conversion"):
 In general the ready time after reset and one calibrate request is (1 + 2^k)·T_pair, and a code
 with m comes about 2^m·T_read after start, with 3.75 us more for the arithmetic. The reset synchroniser and the first CLR are not counted.
 
-Noise, three sigma of d and rms of one reading (noise bench, an estimate from .noise, extracted
-core, integrated from 1/(2^k·T_pair) with the pairs' real timing):
+Noise, three sigma of d and rms of one reading (noise bench, an estimate from .noise, every drawn
+leaf extracted, CI run, integrated from 1/(2^k·T_pair) with the pairs' real timing):
 
 .. list-table::
    :header-rows: 1
@@ -533,31 +538,31 @@ core, integrated from 1/(2^k·T_pair) with the pairs' real timing):
      - fast
    * - d, one pair, three sigma (LSB)
      - 0.25
-     - 3.84
-     - 4.04
-     - 3.40
+     - 3.36
+     - 3.61
+     - 2.99
    * - d, 2^8 pairs, three sigma (LSB)
      -
-     - 0.239
-     - 0.251
-     - 0.214
+     - 0.209
+     - 0.231
+     - 0.186
    * - d, 2^10 pairs, three sigma (LSB)
      - 0.25
-     - 0.120
-     - 0.126
-     - 0.107
+     - 0.105
+     - 0.116
+     - 0.093
    * - one reading, rms (C)
      - printed
-     - 0.257
-     - 0.222
-     - 0.296
+     - 0.220
+     - 0.196
+     - 0.253
    * - step that 2^4 averaged readings resolve (C)
      - printed
-     - 0.064
-     - 0.054
-     - 0.073
+     - 0.057
+     - 0.051
+     - 0.066
 
-The one-pair row misses, as its limit needs about 240 pairs. The averaged mode meets it with 2^9
+The one-pair row misses, as its limit needs about 210 pairs. The averaged mode meets it with 2^8
 pairs or more at every corner. Averaging 2^m readings divides the reading's noise by nearly
 2^(m/2), and with 16 readings the step is close to the output's sixteenth of a degree.
 
@@ -654,7 +659,8 @@ design (``make model-sweep convert-points``).
    :width: 80%
 
 The spread of the temperature that the DC ratio gives at 27 C over 30 fixed-seed mismatch samples
-(mismatch bench, tt, extracted core, ``make datasheet-data``) has a sigma of 2.20 C.
+(mismatch bench, tt, the first drawn core extracted, ``make datasheet-data``) has a sigma of 2.20 C. The CI run
+on the compact core gives 1.91 C.
 
 .. image:: mismatch.png
    :width: 70%
@@ -667,17 +673,18 @@ The drawn core is 176.8 by 181.5 um:
 Limitations
 -----------
 
-* An offset taken at one end of the range and used at the other adds up to 0.33 count of drift
-  (drift bench, extracted core), within the project's own ±2 LSB with the quantisation.
-* The noise stored in d is estimated at 3.8 LSB three sigma at tt (noise bench, an estimate from
-  .noise, extracted core), against the project's 0.25 LSB, in the default mode of one calibration
+* An offset taken at one end of the range and used at the other adds up to 0.19 count of drift
+  (drift bench at tt, slow and fast, every drawn leaf extracted), within the project's own ±2 LSB
+  with the quantisation.
+* The noise stored in d is estimated at 3.4 LSB three sigma at tt (noise bench, an estimate from
+  .noise, every drawn leaf extracted), against the project's 0.25 LSB, in the default mode of one calibration
   pair that the part ships in. It is set by the comparator's white noise over its delay and the
-  tap's thermal noise. The averaged mode with 2^9 pairs or more meets the 0.25 LSB.
+  tap's thermal noise. The averaged mode with 2^8 pairs or more meets the 0.25 LSB.
 * The resolution is 0.56 C/LSB at ss with resistors and capacitors low, and 0.53 C/LSB at ff, 1.62 V
-  and 120 C with the same passives (run record "Crossings"), because the width's slope
+  and 120 C with the same passives (run record "Crossings", core alone drawn), because the width's slope
   goes as the RC product.
-* The one-point trim leaves the core's mismatch at 2.05 C three sigma at −40 C and 2.34 C at 120 C
-  (trim_mismatch bench, tt, 30 samples, extracted core), against the project's 1.5 C. The spread is
+* The one-point trim leaves the core's mismatch at 1.85 C three sigma at −40 C and 2.09 C at 120 C
+  (trim_mismatch bench, tt, 30 samples, compact core extracted), against the project's 1.5 C. The spread is
   an offset of the crossing, which a gain trim turns into a slope about the pivot. The two-point
   trim's effect on that spread has not been measured.
 * In the default mode one reading's noise and quantisation and the offset's noise add up to more

@@ -209,10 +209,10 @@ samples.
      - A budget per corner was written first (run record "Trim budget"). The controller holds the
        typical curve, a quadratic in the code, and the one-point trim scales the code about a pivot
        at -350 C, which leaves 0.18, 0.70 and 0.38 C of process at tt, slow and fast on the model
-       sweeps of the plan's records. A two-point trim sets both words. On the present design the
-       model sweeps leave 0.375, 0.688 and -0.375 C after the trim at tt, slow and fast. Three
+       sweeps of the plan's records. A two-point trim sets both words. With every leaf drawn the
+       model bench leaves -0.25, 0.56 and -0.50 C after the trim at tt, slow and fast. Three
        attempts to shrink the mismatch term in the core are recorded (run record "Trim"); the
-       mismatch rows still miss at 2.05 and 2.34 C and stay on the pending list.
+       mismatch rows still miss at 1.85 and 2.09 C on the compact core and stay on the pending list.
      - rows trim_error, trim_points, trim_mismatch and trim_mismatch_cold; the two-point residue
        printed as trim_two_point
    * - T2. Noise in the default mode exceeds the trim budget
@@ -228,8 +228,8 @@ samples.
        saturated half conversion moves a mean of 256 pairs by about 28 counts, inside the window.
      - medium
      - k runs to 10, and the row integrates the spectra down to 1/(2^k T_pair) with the comb of the
-       pairs' real timing: 0.120, 0.126 and 0.107 LSB at tt, slow and fast with 2^10 pairs (noise
-       bench, estimate from .noise). Each pair is accepted or rejected on its own before it enters
+       pairs' real timing: 0.105, 0.116 and 0.093 LSB at tt, slow and fast with 2^10 pairs (noise
+       bench, estimate from .noise, every drawn leaf extracted). Each pair is accepted or rejected on its own before it enters
        the sum.
      - project row calibration_noise_averaged; logic bench, cases of a bad pair inside an average
    * - T4. Transistor rows at the ends alone can miss a peak inside the range

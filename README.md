@@ -31,54 +31,64 @@ corners that its row names (tt: 1.8 V, 27 C; slow: ss, 1.62 V, −40 C, passives
 1.98 V, 120 C, passives low), from `signoff run` on the configurations in `signoff/`.
 
 The Netlist column says what each figure's netlist holds. "Leaves extracted" means the Magic
-extraction of each drawn leaf, simulated leaf by leaf in `signoff/ladrem.toml` with the level
-above them from `spice/`, so the wiring between the blocks is left out. "Top extracted" is the flat
-extraction of the top cell, in `signoff/ladrem_analog.toml`, which holds that wiring. signoff
-labels the first kind "layout" once no cell of a bench is simulated from its schematic. It labels
-the logic, reset and flow figures "configured".
+extraction of every drawn leaf, simulated leaf by leaf in `signoff/ladrem.toml` with the levels
+above them from `spice/`, so the wiring between the blocks is left out. "Core extracted" is a bench
+whose only cell is the core. "Top extracted" is the flat extraction of the top cell in
+`signoff/ladrem_analog.toml`, which holds that wiring. signoff labels a figure of the whole circuit
+"schematic" in its values and notes because the kit's buffer cells that drive SEN, HALF and CLR
+are simulated from the kit's netlist, although every cell of the project in it is extracted. It
+labels the figures of command benches and of benches with the core alone "configured", and the
+figures of the leaves' own configurations "layout".
 
 | Row | Limit | Figure | Run (bench, corner) | Netlist | Status |
 |---|---|---|---|---|---|
-| conversion_typical | ±2 LSB | −1.27 LSB | convert, tt | core extracted | met |
-| calibration | ±2 LSB | −1.31 LSB (tt −1.27, slow −1.24) | convert, fast | core extracted | met |
-| raw_error | printed | 5.94 LSB | convert, slow | core extracted | stretch |
+| conversion_typical | ±2 LSB | −1.04 LSB | convert, tt | leaves extracted | met |
+| calibration | ±2 LSB | −1.21 LSB (tt −1.04, slow +1.03) | convert, fast | leaves extracted | met |
+| raw_error | printed | 8.56 LSB | convert, slow | leaves extracted | stretch |
 | nonlinearity | 1.5 C | 0.73 C | linearity, slow | core extracted | met |
 | vptat_ceiling | 0.5 V | 0.485 V | linearity, fast | core extracted | met |
-| resolution | 0.5 C | 0.407 C | resolution, tt | core extracted | met |
-| supply_sensitivity | 2 C/V | 0.065 C/V | supply, fast at 27 C | core extracted | met |
-| mismatch | 4 C sigma | 2.20 C | mismatch, tt, 30 samples | core extracted | met |
-| active_current | 8 uA | 3.57 uA | convert, tt | core extracted | met |
-| idle_current | 300 nA | 5.5 nA | convert, fast | core extracted | met |
-| switch_leakage | 0.1 % | 0.020 % | ramp, fast | core extracted alone | met |
-| ptat_startup | 20 us | 18.0 us | startup, slow at −40 C | core extracted | met |
-| ctat_stability | 60 deg | 81.2 deg | ctat_loop, fast | core extracted | met |
+| resolution | 0.5 C | 0.403 C | resolution, tt | leaves extracted | met |
+| supply_sensitivity | 2 C/V | 0.41 C/V | supply, slow at 27 C | leaves extracted | met |
+| mismatch | 4 C sigma | 1.91 C | mismatch, tt, 30 samples | core extracted | met |
+| active_current | 8 uA | 3.64 uA | convert, tt | leaves extracted | met |
+| idle_current | 300 nA | 5.6 nA | convert, fast | leaves extracted | met |
+| switch_leakage | 0.1 % | 0.020 % | ramp, fast | core extracted | met |
+| ptat_startup | 20 us | 14.2 us | startup, slow at −40 C | core extracted | met |
+| ctat_stability | 60 deg | 81.0 deg | ctat_loop, fast | core extracted | met |
 | nonlinearity_stretch | 0.5 C | 0.73 C | linearity, slow | core extracted | stretch, missed |
-| energy | 200 pJ | 422 pJ | convert, tt | core extracted | stretch, missed |
-| calibration_drift (project) | ±2 LSB | −1.53 LSB (tt −1.52, fast −1.47) | drift, slow | core extracted | met |
-| calibration_noise (project) | 0.25 LSB | 4.04 LSB | noise, slow (estimate from .noise) | core extracted | missed, out of reach after three attempts, pending |
-| calibration_noise_averaged (project) | 0.25 LSB | 0.126 LSB (tt 0.120, fast 0.107) | noise, slow, 2^10 pairs (estimate from .noise) | core extracted | met |
-| trim_error (project) | 1.5 C | 0.69 C (tt 0.375, fast −0.375) | model, slow, one-point trim at 27 C | model fitted to the core extracted | met |
-| trim_points (project) | 1.5 C | −0.50 C (tt −0.125, fast −0.19) | trim_points, slow, read at −40 and 120 C | core extracted, controller in d_cosim | met |
-| trim_mismatch (project) | 1.5 C | 2.34 C three sigma about a mean of 0.08 C (signoff prints the band's edge, 2.42 C) | trim_mismatch, tt, 30 samples, 120 C | core extracted | missed after three attempts, pending |
-| trim_mismatch_cold (project) | 1.5 C | 2.05 C three sigma about a mean of −0.08 C (band −2.12 to 1.97 C; signoff prints 1.97 C) | trim_mismatch, tt, 30 samples, −40 C | core extracted | missed after three attempts, pending |
-| trim_two_point (project) | printed | 0.44 C (tt −0.25, fast −0.25) | model, slow, trim at 0 and 100 C | model fitted to the core extracted | printed |
-| model_agreement | ±2 LSB | −1 LSB | model, tt, model against transistors | core extracted | met |
+| energy | 200 pJ | 401 pJ | convert, tt | leaves extracted | stretch, missed |
+| calibration_drift (project) | ±2 LSB | −1.50 LSB (tt −1.27, fast −1.18) | drift, slow | leaves extracted | met |
+| calibration_noise (project) | 0.25 LSB | 3.61 LSB | noise, slow (estimate from .noise) | leaves extracted | missed, out of reach after three attempts, pending |
+| calibration_noise_averaged (project) | 0.25 LSB | 0.116 LSB (tt 0.105, fast 0.093) | noise, slow, 2^10 pairs (estimate from .noise) | leaves extracted | met |
+| trim_error (project) | 1.5 C | 0.56 C (tt −0.25, fast −0.50) | model, slow, one-point trim at 27 C | model fitted to the leaves extracted | met |
+| trim_points (project) | 1.5 C | −0.63 C (tt −0.19, fast 0.06) | trim_points, slow, read at −40 and 120 C | leaves extracted, controller in d_cosim | met |
+| trim_mismatch (project) | 1.5 C | 2.09 C three sigma about a mean of −0.28 C (band −2.37 to 1.81 C) | trim_mismatch, tt, 30 samples, 120 C | core extracted | missed after three attempts, pending |
+| trim_mismatch_cold (project) | 1.5 C | 1.85 C three sigma about a mean of 0.23 C (band −1.63 to 2.08 C) | trim_mismatch, tt, 30 samples, −40 C | core extracted | missed after three attempts, pending |
+| trim_two_point (project) | printed | 0.50 C (slow 0.31, fast −0.38) | model, tt, trim at 0 and 100 C | model fitted to the leaves extracted | printed |
+| model_agreement | ±2 LSB | 0 LSB | model, tt, model against transistors | leaves extracted | met |
 | logic_bench | 0 failures | 0 of 22,806 checks | logic, Verilator around the model | RTL and model | met |
 | reset_test | 0 unknown bits | 0 | reset, Icarus | RTL | met |
 | route_violations | 0 | 0 | flow, stock OpenROAD flow on sky130hd | routed controller | met |
-| setup_slack_slow | ≥ 0 ns | 1.80 ns | flow, ss −40 C Liberty, 5% derate | routed controller | met |
+| setup_slack_slow | ≥ 0 ns | 1.79 ns | flow, ss −40 C Liberty, 5% derate | routed controller | met |
 | hold_slack_slow | ≥ 0 ns | 0.46 ns | flow, ss −40 C Liberty, 5% derate | routed controller | met |
 | setup_slack_fast | ≥ 0 ns | 2.30 ns | flow, ff −40 C 1.95 V Liberty, 5% derate | routed controller | met |
-| hold_slack_fast | ≥ 0 ns | 0.13 ns | flow, ff −40 C 1.95 V Liberty, 5% derate | routed controller | met |
-| vptat_ceiling (core configuration) | 0.5 V | 0.485 V | core_vptat, fast | core extracted alone | met |
+| hold_slack_fast | ≥ 0 ns | 0.12 ns | flow, ff −40 C 1.95 V Liberty, 5% derate | routed controller | met |
+| vptat_ceiling (core configuration) | 0.5 V | 0.485 V | core_vptat, fast | core extracted | met |
+| delay_difference (comparator configuration) | ±2.5 ns | 16.69 ns (tt 12.80, fast 8.96) | comparator_delay, slow | comparator and tap extracted | missed, pending |
+| ramp_capacitance (ramp_cap configuration) | 22.9 to 29.5 pF | 29.48 pF (tt 26.24, fast 23.19) | ramp_cap, slow | ramp_cap extracted | met |
+| vth_settling (tap_select configuration) | 10 us | 8.38 us (tt 6.94, fast 5.68) | tap_select, slow | tap extracted | met |
+| enable_delay (enable_latch configuration) | 50 ns | 4.71 ns (tt 2.60, fast 1.74) | enable_latch, slow | latch extracted | met |
+| top_calibration (top configuration) | ±2 LSB | −1.19 LSB (tt −1.03, slow +1.04) | convert, fast | top extracted | met |
 
-The controller routes as 3,939 cells and 38,710 um² of cells on sky130hd (flow bench). The drawn core has zero DRC errors in Magic and KLayout and matches its schematic in LVS
-(`signoff/ladrem_core.toml`). The logic, reset and flow figures come from logic simulation and the
-stock flow, with no analog netlist. `signoff/pending` lists every figure that misses, and CI prints
-that list. The attempts behind the open rows are recorded in `runs/`, and the datasheet is
-`doc/datasheet.rst`. Five planted faults (a leaky reset switch, a mid-tap one unit off, a mirror
-unit in the wrong group in the layout, a count that misses an edge, and a gain word whose sign is
-inverted in the trim arithmetic) are each caught by their rows.
+The controller routes as 3,933 cells and 38,781 um² of cells on sky130hd (flow bench). Every drawn
+cell has zero DRC errors in Magic and KLayout and matches its schematic in LVS, and the top cell's
+LEF view passes signoff's lef check. The logic, reset and flow figures come from logic simulation
+and the stock flow, with no analog netlist. `signoff/pending` lists every figure that misses, and
+CI prints that list. The attempts behind the open rows are recorded in `runs/`, and the datasheet
+is `doc/datasheet.rst`. Six planted faults (a leaky reset switch, a mid-tap one unit off, a mirror
+unit in the wrong group in the core's layout, an input-pair unit of the comparator wired to the
+other side, a count that misses an edge, and a gain word whose sign is inverted in the trim
+arithmetic) are each caught by their rows or by LVS.
 
 ## Sign-off
 
@@ -94,8 +104,9 @@ core's layout and the controller's co-simulation library from source first.
 
 | Command | What it does |
 |---|---|
+| `make top-layout top-lef top-png` | the drawn leaves, the top cell, its LEF view and its picture |
 | `make convert` | one whole conversion at typical with the controller in the loop, printing the code, the controller's temperature output and its error |
-| `make test` | what CI runs: the measurement tests, the controller's testbench, then `signoff run` on the drawn core's configuration and on the whole sensor's, and the pending list |
+| `make test` | what CI runs: the measurement tests, the controller's testbench, then `signoff run` on the configuration of each drawn leaf, of the top cell and of the whole sensor, and the pending list |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at slow and fast |
 | `make logic-test`, `make reset-test` | the Verilator logic bench around the model, and the Icarus reset test |
 | `make trim TRIM_AT=27` | the trim words from an untrimmed conversion at 27 C (two temperatures in TRIM_AT give the two-point trim) |
@@ -103,7 +114,7 @@ core's layout and the controller's co-simulation library from source first.
 | `make datasheet-data datasheet-plots` | outside CI: the mismatch and trimmed mismatch records and the datasheet's curves |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, recorded in `runs/crossings.rst` |
 
-CI calls `.ci/run`, which installs the system packages that it needs and the Python packages of `requirements.txt`, and calls `make test`. On a clean clone with an empty HOME it took 16 minutes on the design machine's 8 cores, and ended SIGNOFF OPEN with only the rows of the pending list open.
+CI calls `.ci/run`, which installs the system packages that it needs and the Python packages of `requirements.txt`, and calls `make test`. On a clean clone with an empty HOME it took 19 minutes on the design machine's 8 cores. The drawn core, ramp capacitor, tap, latch and top cell ended SIGNOFF PASS, and the comparator and the whole sensor SIGNOFF OPEN with only the rows of the pending list open.
 The design machine provides ngspice with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout,
 Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`.
 
@@ -112,12 +123,12 @@ Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HO
 | Path | Contents |
 |---|---|
 | `xschem/` | one leaf schematic per block, drawn in xschem |
-| `layout/` | the Magic script that draws the core |
+| `layout/` | one Magic script per drawn cell (the core, the comparator, the ramp capacitor, the tap, the latch and the top cell), their shared procedures in `common.tcl`, and the LEF script |
 | `spice/` | hand-written `ladrem_core.spice` and `ladrem_analog.spice` above the leaves |
 | `rtl/`, `tb/` | the controller, its fixed-point transfer, its d_cosim wrapper and its testbenches |
 | `benches/` | ngspice decks, one per bench |
 | `ladrem/` | measurement code run as post scripts and command benches |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the configurations (whole sensor and drawn core), the locked rows and the pending list |
-| `doc/` | design review table, design notes and a picture of the core's layout |
+| `signoff/` | the configurations (whole sensor, each drawn leaf and the top cell), the locked rows and the pending list |
+| `doc/` | datasheet, design review table, design notes, curves and pictures of the layouts |
 | `runs/` | records of sign-off runs |
