@@ -43,43 +43,6 @@ source [file join [file dirname [info script]] common.tcl]
 set DROPS {}
 set SPAN [dict create]
 
-proc track_y {net} {
-    global TRACKS TRACK_TOP TRACK_PITCH
-    set index [lsearch -exact $TRACKS $net]
-    if {$index < 0} {error "no channel track for $net"}
-    return [grid [expr {$TRACK_TOP - $index * $TRACK_PITCH}]]
-}
-
-proc reach {net x} {
-    global SPAN
-    if {[dict exists $SPAN $net]} {
-        lassign [dict get $SPAN $net] low high
-        dict set SPAN $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set SPAN $net [list $x $x]
-    }
-}
-
-# A metal2 drop from a metal1 pin to the net's track. Drops of different nets closer than
-# the metal2 pitch must not overlap.
-proc drop {net x y} {
-    global DROPS
-    set target [track_y $net]
-    set low [expr {min($y, $target)}]
-    set high [expr {max($y, $target)}]
-    foreach other $DROPS {
-        lassign $other other_net other_x other_low other_high
-        if {$other_net ne $net && abs($other_x - $x) < 0.595 && $other_low < $high + 0.3 && $low < $other_high + 0.3} {
-            error "drop of $net at $x, $y meets the drop of $other_net at $other_x"
-        }
-    }
-    lappend DROPS [list $net $x $low $high]
-    via 1 $x $y
-    rect m2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
-    via 2 $x $target
-    reach $net $x
-}
-
 load enable_latch
 snap internal
 set CELLS [dict create]
