@@ -6,6 +6,7 @@ import subprocess
 
 import numpy as np
 
+from ladrem.convert import SEN_TIME
 from ladrem.waveforms import MeasurementError, crossings, first_crossing, read
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -349,8 +350,8 @@ def pair_deck(setup, temperature, units, second, stop):
 vdda VDDA 0 {vdd}
 vdrv VDRV 0 {vdd}
 
-vsen sen_c 0 pwl(0 0 0.5u 0 0.501u {vdd} 15.5u {vdd} 15.501u 0 {second:.4g} 0 {second + 1e-9:.4g} {vdd}
-+ {second + 15e-6:.4g} {vdd} {second + 15.001e-6:.4g} 0)
+vsen sen_c 0 pwl(0 0 0.5u 0 0.501u {vdd} {0.5e-6 + SEN_TIME:.7g} {vdd} {0.501e-6 + SEN_TIME:.7g} 0 {second:.4g} 0
++ {second + 1e-9:.4g} {vdd} {second + SEN_TIME:.4g} {vdd} {second + SEN_TIME + 1e-9:.4g} 0)
 vhalf half_c 0 pwl(0 {vdd} {second - 2e-6:.4g} {vdd} {second - 1.999e-6:.4g} 0)
 vclr clr_c 0 0
 xbsen sen_c 0 0 VDRV VDRV SEN sky130_fd_sc_hd__buf_2

@@ -8,6 +8,8 @@ import numpy as np
 from ladrem.waveforms import MeasurementError, crossings, first_crossing, load_named, mean_between, report, value_at
 
 CLOCK_HZ = 20e6
+SETTLE_CYCLES = 300  # the controller's SETTLE, SEN's high time
+SEN_TIME = SETTLE_CYCLES / CLOCK_HZ
 # With half-count steps, 2*q_half - q_full - q_code lies anywhere within one count, so a single
 # conversion's code says no more of the analog error than this.
 QUANTISATION_LSB = 1.0

@@ -5,7 +5,7 @@ import pathlib
 import subprocess
 import sys
 
-from ladrem.convert import CLOCK_HZ, QUANTISATION_LSB
+from ladrem.convert import CLOCK_HZ, QUANTISATION_LSB, SEN_TIME
 from ladrem.waveforms import MeasurementError, crossings, first_crossing, read, report
 
 TEMPERATURES = (-40, 27, 120)
@@ -24,7 +24,8 @@ vdda VDDA 0 {vdd}
 vdrv VDRV 0 {vdd}
 
 * STIMULUS
-vsen sen_c 0 pwl(0 0 0.5u 0 0.501u {vdd} 15.5u {vdd} 15.501u 0 90u 0 90.001u {vdd} 105u {vdd} 105.001u 0)
+vsen sen_c 0 pwl(0 0 0.5u 0 0.501u {vdd} {first_end:.7g} {vdd} {first_fall:.7g} 0 90u 0 90.001u {vdd}
++ {second_end:.7g} {vdd} {second_fall:.7g} 0)
 vhalf half_c 0 pwl(0 {vdd} 88u {vdd} 88.001u 0)
 vclr clr_c 0 0
 xbsen sen_c 0 0 VDRV VDRV SEN sky130_fd_sc_hd__buf_2
@@ -94,7 +95,9 @@ def simulate(temp, folder, vdd):
     output = folder / f"drift_{temp}.txt"
     deck = folder / f"drift_{temp}.sp"
     deck.write_text(DECK.format(temp=temp, vdd=vdd, root=ROOT, output=output.name, header=os.environ["SIGNOFF_HEADER"],
-                                netlist=os.environ["SIGNOFF_NETLIST"]))
+                                netlist=os.environ["SIGNOFF_NETLIST"], first_end=0.5e-6 + SEN_TIME,
+                                first_fall=0.501e-6 + SEN_TIME, second_end=90e-6 + SEN_TIME,
+                                second_fall=90.001e-6 + SEN_TIME))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"drift_{temp}.log").write_text(log)

@@ -4,6 +4,7 @@ from ladrem import blocks, fit, model_run, trim
 from ladrem.blocks import ROOT
 from ladrem.convert import figures as convert_figures
 from ladrem.convert import load as convert_load
+from ladrem.convert import SEN_TIME
 from ladrem.waveforms import MeasurementError, report
 
 # The ramp bench runs for the SEN time plus this many times the ramp of a 32 pF capacitor, the
@@ -13,7 +14,6 @@ LARGEST_RAMP_CAP = 32e-12
 # The second pulse of a calibration pair waits for the predicted end of the first, and the run
 # for that of the second, each with this share and 3 us to spare.
 PAIR_MARGIN = 1.15
-SEN_TIME = 15e-6
 COSIM = ROOT / "build" / "cosim" / "ladrem_cosim.so"
 
 

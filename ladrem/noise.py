@@ -6,14 +6,13 @@ import sys
 
 import numpy as np
 
-from ladrem.convert import CLOCK_HZ
+from ladrem.convert import CLOCK_HZ, SETTLE_CYCLES
 from ladrem.waveforms import MeasurementError, read, report
 
 # CONTROLLER TIMING
-# Every conversion holds SEN for SETTLE = 300 cycles. The four cycles beyond it are the launch,
+# Every conversion holds SEN for SETTLE cycles. The four cycles beyond it are the launch,
 # about three cycles of synchroniser latency and the finish, after which the next conversion is
 # launched at once.
-SETTLE_CYCLES = 300
 OVERHEAD_CYCLES = 4
 SETTLE_S = SETTLE_CYCLES / CLOCK_HZ
 CONVERSION_S = (SETTLE_CYCLES + OVERHEAD_CYCLES) / CLOCK_HZ  # besides the ramp and the delay
