@@ -79,10 +79,9 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
-
 # CHANNEL
 # Each net runs on one metal3 track of the channel, reached from its pins by metal2 drops.
-# The core and the comparator extend these with procedures of their own.
+# The core and the comparator draw their drops with procedures of their own.
 proc track_y {net} {
     global TRACKS TRACK_TOP TRACK_PITCH
     set index [lsearch -exact $TRACKS $net]

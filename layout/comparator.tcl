@@ -87,16 +87,6 @@ set DROPS {}
 set SPAN [dict create]
 set TRACK_Y [dict create]
 
-proc reach {track x} {
-    global SPAN
-    if {[dict exists $SPAN $track]} {
-        lassign [dict get $SPAN $track] low high
-        dict set SPAN $track [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set SPAN $track [list $x $x]
-    }
-}
-
 # A track is a net name, or where a net has a second track, NET/PLACE. A drop that lands
 # next to another via of its track shares that via, or joins its metal3.
 set TRACK_VIAS [dict create]

@@ -214,25 +214,8 @@ proc clear_row {devices x edge side blocked rails {limit 1e9} {step_size 0.2}} {
 set DROPS {}
 set SPAN [dict create]
 
-proc track_y {track} {
-    global TRACKS TRACK_TOP TRACK_PITCH
-    set index [lsearch -exact $TRACKS $track]
-    if {$index < 0} {error "no channel track for $track"}
-    return [grid [expr {$TRACK_TOP - $index * $TRACK_PITCH}]]
-}
-
 proc track_net {track} {
     return [lindex [split $track .] 0]
-}
-
-proc reach {net x} {
-    global SPAN
-    if {[dict exists $SPAN $net]} {
-        lassign [dict get $SPAN $net] low high
-        dict set SPAN $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set SPAN $net [list $x $x]
-    }
 }
 
 # Two drops closer than the metal2 pitch of 0.6 um must not overlap
