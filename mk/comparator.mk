@@ -5,6 +5,5 @@
 all: $(BUILD)/layout/comparator.gds
 signoff: comparator-signoff
 
-comparator-signoff: $(BUILD)/layout/comparator.gds $(BUILD)/xschem/comparator.spice \
-  $(BUILD)/xschem/tap_select.spice $(BUILD)/xschem/enable_latch.spice
+comparator-signoff: $(BUILD)/layout/comparator.gds $(BUILD)/layout/tap_select.gds netlists
 	signoff run signoff/comparator.toml

@@ -4,17 +4,11 @@ LEAVES := ramp_cap tap_select enable_latch
 
 # DRAWN LEAVES
 # Each has its own configuration of kind analog with one row on the block alone
-all: $(LAYOUT_DIR)/ramp_cap.gds $(LAYOUT_DIR)/tap_select.gds $(LAYOUT_DIR)/enable_latch.gds
-signoff: ramp_cap-signoff tap_select-signoff enable_latch-signoff
+all: $(LEAVES:%=$(LAYOUT_DIR)/%.gds)
+signoff: $(LEAVES:%=%-signoff)
 
-ramp_cap-signoff: $(LAYOUT_DIR)/ramp_cap.gds netlists
-	signoff run signoff/ramp_cap.toml
-
-tap_select-signoff: $(LAYOUT_DIR)/tap_select.gds netlists
-	signoff run signoff/tap_select.toml
-
-enable_latch-signoff: $(LAYOUT_DIR)/enable_latch.gds netlists
-	signoff run signoff/enable_latch.toml
+$(LEAVES:%=%-signoff): %-signoff: $(LAYOUT_DIR)/%.gds netlists
+	signoff run signoff/$*.toml
 
 # PICTURES
 $(LEAVES:%=%-png): %-png: $(LAYOUT_DIR)/%.gds
