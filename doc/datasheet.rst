@@ -211,8 +211,8 @@ Power-up
 1. Bring VDDA and the controller's supply up, with rst_n low.
 2. Run clk, and release rst_n. The controller clears the latch with CLR.
 3. The first SEN of the calibration also wakes the PTAT generator, which CLR has turned off. V_PTAT
-   comes within 1% of its end value in at most 14.2 us after EN rises at −40 C (startup bench,
-   wake_us, extracted core), inside the 15 us of SEN.
+   comes within 1% of its end value in at most 11.3 us after EN rises at −40 C (startup bench,
+   wake_us at tt, slow and fast, compact core extracted, CI run), inside the 15 us of SEN.
 4. Write the trim words and, if wanted, the alert words and MODE. With k above 0, wait for ready
    and raise calibrate for one cycle.
 5. Wait for ready (under 200 us for one pair), then raise start for one cycle for each reading and
