@@ -114,7 +114,7 @@ core's layout and the controller's co-simulation library from source first.
 | `make datasheet-data datasheet-plots` | outside CI: the mismatch and trimmed mismatch records and the datasheet's curves |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, recorded in `runs/crossings.rst` |
 
-CI calls `.ci/run`, which installs the system packages that it needs and the Python packages of `requirements.txt`, and calls `make test`. On a clean clone with an empty HOME it took 19 minutes on the design machine's 8 cores. The drawn core, ramp capacitor, tap, latch and top cell ended SIGNOFF PASS, and the comparator and the whole sensor SIGNOFF OPEN with only the rows of the pending list open.
+CI calls `.ci/run`, which installs the system packages that it needs and the Python packages of `requirements.txt`, and calls `make test`. On a clean clone with an empty HOME it took 24 minutes on the design machine's 8 cores. The drawn core, ramp capacitor, tap, latch and top cell ended SIGNOFF PASS, and the comparator and the whole sensor SIGNOFF OPEN with only the rows of the pending list open.
 The design machine provides ngspice with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout,
 Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`.
 
