@@ -171,8 +171,10 @@ After reset the controller first holds CLR until EN is low, then converts with H
 N_half) and with HALF low (count N_full). It accepts d = 2·N_half − N_full if neither conversion
 saturated and d lies between −64 and +192 counts. Otherwise cal_error is set and the calibration
 repeats. Each start then gives one code with a one-cycle valid strobe. A conversion that reaches 4095
-counts ends with CLR, and its code saturates with overrange set. HALF changes only while EN is low,
-and a reset during a conversion reaches HALF only after CLR has turned the latch off.
+counts ends with CLR: the count stops at 4095, so its code is 4095 − d (4095.5 only where d is
+negative and the clamp acts), and overrange is set; overrange is read from the flag, not from the
+code. HALF changes only while EN is low, and a reset during a conversion reaches HALF only after CLR
+has turned the latch off.
 
 With k above 0 a calibration runs pairs back to back until 2^k of them have been accepted, and d is
 their mean. A rejected pair sets cal_error, which the next accepted pair clears. With m above 0 a
@@ -241,7 +243,9 @@ is −1.03, +1.04 and −1.19 LSB at tt, slow and fast (top configuration).
      - slow
      - fast
      - Unit
-   * - Calibrated error against the ramp's crossing, with 1 LSB of quantisation (convert)
+   * - Calibrated error against the ramp's crossing, with 1 LSB of quantisation (convert); a
+       noiseless transient: in the default mode the noise frozen into d adds 3.4 LSB three sigma at
+       tt (noise table under Averaging)
      - ±2
      - −1.04
      - +1.03
@@ -678,8 +682,10 @@ Limitations
   with the quantisation.
 * The noise stored in d is estimated at 3.4 LSB three sigma at tt (noise bench, an estimate from
   .noise, every drawn leaf extracted), against the project's 0.25 LSB, in the default mode of one calibration
-  pair that the part ships in. It is set by the comparator's white noise over its delay and the
-  tap's thermal noise. The averaged mode with 2^8 pairs or more meets the 0.25 LSB.
+  pair that the part ships in. That also exceeds the ±2 LSB of the calibration row, whose figures
+  are noiseless transients, and a calibrated code keeps that error until the next reset. It is set
+  by the comparator's white noise over its delay and the tap's thermal noise. The averaged mode
+  with k of 8 or more (2^8 pairs) brings it under 0.25 LSB.
 * The resolution is 0.56 C/LSB at ss with resistors and capacitors low, and 0.53 C/LSB at ff, 1.62 V
   and 120 C with the same passives (run record "Crossings", core alone drawn), because the width's slope
   goes as the RC product.
