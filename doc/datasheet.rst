@@ -220,8 +220,9 @@ Power-up
 5. Wait for ready (under 200 us for one pair), then raise start for one cycle for each reading and
    take the code and temperature on valid.
 
-A reset at any time repeats the calibration. The offset is held until the next reset, and d moves
-by at most 0.19 count over the range (drift bench at tt, slow and fast, every drawn block extracted).
+A reset at any time repeats the calibration. The offset is held until the next reset or calibrate
+request, and d moves by at most 0.19 count over the range (drift bench at tt, slow and fast, every
+drawn block extracted).
 
 Electrical characteristics
 --------------------------
@@ -683,9 +684,9 @@ Limitations
 * The noise stored in d is estimated at 3.4 LSB three sigma at tt (noise bench, an estimate from
   .noise, every drawn leaf extracted), against the project's 0.25 LSB, in the default mode of one calibration
   pair that the part ships in. That also exceeds the ±2 LSB of the calibration row, whose figures
-  are noiseless transients, and a calibrated code keeps that error until the next reset. It is set
-  by the comparator's white noise over its delay and the tap's thermal noise. The averaged mode
-  with k of 8 or more (2^8 pairs) brings it under 0.25 LSB.
+  are noiseless transients, and a calibrated code keeps that error until d is taken again (a reset
+  or a calibrate request). It is set by the comparator's white noise over its delay and the tap's
+  thermal noise. The averaged mode with k of 8 or more (2^8 pairs) brings it under 0.25 LSB.
 * The resolution is 0.56 C/LSB at ss with resistors and capacitors low, and 0.53 C/LSB at ff, 1.62 V
   and 120 C with the same passives (run record "Crossings", core alone drawn), because the width's slope
   goes as the RC product.

@@ -42,8 +42,8 @@ figures of the leaves' own configurations "layout".
 
 | Row | Limit | Figure | Run (bench, corner) | Netlist | Status |
 |---|---|---|---|---|---|
-| conversion_typical | ±2 LSB | −1.04 LSB; a noiseless transient, and in the default mode the noise in d adds 3.4 LSB three sigma at tt (noise bench) | convert, tt | leaves extracted | met |
-| calibration | ±2 LSB | −1.21 LSB (tt −1.04, slow +1.03); a noiseless transient, and in the default mode the noise in d adds 3.4 LSB three sigma at tt (noise bench) | convert, fast | leaves extracted | met |
+| conversion_typical | ±2 LSB | −1.04 LSB; a noiseless transient, and in the default mode the noise in d adds 3.4 LSB three sigma at tt (noise bench, leaves extracted) | convert, tt | leaves extracted | met |
+| calibration | ±2 LSB | −1.21 LSB (tt −1.04, slow +1.03); a noiseless transient, and in the default mode the noise in d adds 3.4 LSB three sigma at tt (noise bench, leaves extracted) | convert, fast | leaves extracted | met |
 | raw_error | printed | 8.56 LSB | convert, slow | leaves extracted | stretch |
 | nonlinearity | 1.5 C | 0.73 C | linearity, slow | core extracted | met |
 | vptat_ceiling | 0.5 V | 0.485 V | linearity, fast | core extracted | met |
@@ -78,7 +78,7 @@ figures of the leaves' own configurations "layout".
 | ramp_capacitance (ramp_cap configuration) | 22.9 to 29.5 pF | 29.48 pF (tt 26.24, fast 23.19) | ramp_cap, slow | ramp_cap extracted | met |
 | vth_settling (tap_select configuration) | 10 us | 8.38 us (tt 6.94, fast 5.68) | tap_select, slow | tap extracted | met |
 | enable_delay (enable_latch configuration) | 50 ns | 4.71 ns (tt 2.60, fast 1.74) | enable_latch, slow | latch extracted | met |
-| top_calibration (top configuration) | ±2 LSB | −1.19 LSB (tt −1.03, slow +1.04); a noiseless transient, and in the default mode the noise in d adds 3.4 LSB three sigma at tt (noise bench) | convert, fast | top extracted | met |
+| top_calibration (top configuration) | ±2 LSB | −1.19 LSB (tt −1.03, slow +1.04); a noiseless transient, and in the default mode the noise in d adds 3.4 LSB three sigma at tt (noise bench, leaves extracted) | convert, fast | top extracted | met |
 
 The controller routes as 3,933 cells and 38,781 um² of cells on sky130hd (flow bench). Every drawn
 cell has zero DRC errors in Magic and KLayout and matches its schematic in LVS, and the top cell's
